@@ -1,0 +1,30 @@
+# pipit-tag build, tests and benches
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+.PHONY: all netlist test demo blocks signoff clean
+
+all: netlist
+
+include rtl/seq.mk
+
+netlist: build/rtl/pt_seq.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+demo: netlist
+	$(PYTHON) -m pipit_tag.run benches/read.sp --corner $(CORNER) --seed 1
+
+blocks:
+	for deck in benches/blocks/*.sp; do \
+		$(PYTHON) -m pipit_tag.run $$deck --corner $(CORNER) || exit 1; \
+	done
+
+signoff: netlist
+	$(SIGNOFF) run signoff/pipit_tag.toml
+
+clean:
+	rm -rf build

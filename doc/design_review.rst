@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review and S1 to S4 from the second. A run named as later work has not been made yet, and its part is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - SAE rose at E2 and E5 but fell only at E3, so from the second word on Q took the previous word's second read, and DONE stayed high across words.
+     - Blocks
+     - The sequencer lowers SAE at E4 and E7 and DONE at E0.
+     - read (count 1 on all sixteen words, REQ held high). The committed sequencer bench is later work.
+   * - R2
+     - Forty flip-flops clocked every cycle cost about 0.69 pJ a bit in logic alone, 1.0 pJ a bit in all.
+     - Blocks
+     - The 38 data flip-flops sit behind three sky130_fd_sc_hd__dlclkp gates and clock only on the edge that loads them.
+     - read, energy_pj_per_bit at tt.
+   * - R3
+     - With 2u at a smaller share of the cell sigma, too few bits are stable at step 3 for a 64-bit ID, and the high resistor corner makes it worse.
+     - Blocks
+     - One string unit is 9.5 mV at tt, so 2u is 0.245 of the 78 mV pair sigma. The benches derive IREF from 1 V over a res_high_po resistor, so the step follows the sheet resistance.
+     - stable_fraction at tt. The model's shortfall term is later work.
+   * - R4
+     - In power-down a stiff source on IREF forward-biased the tap switches into the VDD wells, and the rows floated.
+     - Blocks
+     - A switch in pt_bias, driven from the VDD domain, opens the reference path, and pull-downs gated by PD hold VGP and VGN at VSS (see S1).
+     - leakage at ff with the reference still connected, and read starting from power-down.
+   * - R5
+     - With IREF missing or POL stuck at +, every decision fell inside the exclusion margin and the read passed.
+     - Degrades
+     - errors adds four counts: code and mask against the latched decisions, decisions against the bitline split outside three sense-amplifier sigmas, the row's GP - GN against the string's own 2ku and the bitline drop, and rows raised other than the addressed one.
+     - read, its unit tests, and the planted fault pol_stuck_plus.
+   * - R6
+     - Rows switched with the address, and a row could not charge in the time left after decode.
+     - Degrades
+     - Seven cycles a read with ROW_EN gated after the predecoders. The row still settles more slowly than the 1 ns budget (1.5 ns at ss in the decoder bench, and 4.4 ns to 1 % through the string), which the failures log records.
+     - read, count 3 at every corner.
+   * - R7
+     - The benches and faults did not fit CI's 30 minutes on 8 cores.
+     - Degrades
+     - CLK is held low through wake-up, and the circuit fault aims at a row measured at tt only.
+     - The CI wall time in the README.
+   * - R8
+     - At a slow clock and ss, a cell with both devices strong pulls both bitlines under the StrongARM's input threshold and the latch keeps its old value.
+     - Degrades
+     - lvt follower clamps hold the bitlines, and equal inverters buffer the StrongARM from the latch (see S3).
+     - strong_cell and strong_cell_time at every corner. The 10 MHz read at ss has not been run.
+   * - R9
+     - Seven cycles at 400 MHz are 17.5 ns against the 10 ns stretch, and the energy budget adds to 0.64 pJ against 0.4 pJ.
+     - Minor
+     - None in this architecture.
+     - The stretch rows, printed.
+   * - S1
+     - The string kept drawing IREF in power-down, and the leakage bench hid it by removing the reference.
+     - Blocks
+     - The series switch of R4, and the leakage bench keeps its reference mirror on. IREF no longer has to be zero in power-down.
+     - leakage at ff.
+   * - S2
+     - With REQ held high, DONE had to rise and fall on the same edge, and the address moved on the edge where ROW_EN fell.
+     - Degrades
+     - A new request is accepted from E8 at the earliest, so DONE is high for at least one cycle and ADDR moves a cycle after ROW_EN falls.
+     - read, with REQ held high over all sixteen words.
+   * - S3
+     - A cell with both devices over 3.5 sigma strong, read after a row of the opposite value at ss, can return the old value flagged stable.
+     - Degrades
+     - The clamps of R8, sized for that cell at ss. The model's term for it is later work.
+     - strong_cell: a 3.5 and 2.5 sigma strong pair after a row reading the other value, at every corner.
+   * - S4
+     - A weak cell loses gain, so a single offset and noise figure in the model can pass an ID that fails.
+     - Degrades
+     - The model is to draw both thresholds of each cell and scale offset and noise by the gain at their mean. The offset bench already refers each column's offset through its own cell.
+     - Later work (the model), listed as pending.

@@ -1,0 +1,1 @@
+"""Benches, measurements and the screen model of pipit-tag."""

@@ -1,0 +1,159 @@
+"""Judging a whole-macro read of all sixteen words from its sampled waveforms."""
+
+from dataclasses import dataclass, field
+
+import numpy
+
+WORDS = 16
+COLUMNS = 16
+PERIOD = 2.5e-9
+FIRST_EDGE = 170e-9
+CYCLES_PER_WORD = 8
+ADDRESS_LEAD = PERIOD / 2
+STEP = 2
+# The sense amplifier's own offset at the bitlines: the pooled RMS of sense_sigma_mv from the
+# offset bench, two samples at each of the five corners (schematic). The input pair alone would
+# give 6 mV; the latch devices add the rest.
+SENSE_SIGMA = 17.4e-3
+ROW_TOLERANCE = 0.05
+RAISED_ROW = 0.05
+# Mean drop of the 32 bitlines below VDDV when a row is on, from the column at typical.
+NOMINAL_DROP = 0.4
+
+
+def edge(word, number):
+    """Time of rising edge E<number> of a word's read."""
+    return FIRST_EDGE + (word * CYCLES_PER_WORD + number) * PERIOD
+
+
+def address_change(word):
+    return edge(word, 0) - ADDRESS_LEAD
+
+
+@dataclass
+class Waveforms:
+    time: numpy.ndarray
+    signals: dict = field(default_factory=dict)
+
+    def at(self, name, when):
+        if name not in self.signals:
+            raise KeyError(f"the waveforms hold no {name}")
+        if not self.time[0] <= when <= self.time[-1]:
+            raise ValueError(f"{name} is not sampled at {when * 1e9:.3f} ns")
+        return float(numpy.interp(when, self.time, self.signals[name]))
+
+
+def read_waveforms(path):
+    """ngspice wrdata with one time column and vector names on the first line."""
+    with open(path) as stream:
+        names = stream.readline().split()
+        if len(names) < 2 or names[0] != "time":
+            raise ValueError(f"{path}: the first line must name time and the vectors")
+        data = numpy.loadtxt(stream, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise ValueError(f"{path}: {data.shape[1]} columns against {len(names)} names")
+    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time does not rise")
+    return Waveforms(data[:, 0], {name.lower(): data[:, index] for index, name in enumerate(names) if index})
+
+
+def bit(value, vdd):
+    """A logic level, or an error where the node sits between the rails."""
+    if value > 0.7 * vdd:
+        return 1
+    if value < 0.3 * vdd:
+        return 0
+    raise ValueError(f"a logic node sits at {value:.3f} V of {vdd:.3f} V")
+
+
+def expected_outputs(plus, minus):
+    """Code is the + read; mask is 1 where both reads agree."""
+    code = list(plus)
+    mask = [int(first == second) for first, second in zip(plus, minus)]
+    return code, mask
+
+
+@dataclass
+class Counts:
+    outputs: int = 0
+    decisions: int = 0
+    excluded: int = 0
+    bias: int = 0
+    rows: int = 0
+    stable: int = 0
+    access: list = field(default_factory=list)
+
+    @property
+    def errors(self):
+        return self.outputs + self.decisions + self.bias + self.rows
+
+
+def judge(waves, vdd, words=WORDS):
+    counts = Counts()
+    for word in range(words):
+        reads = []
+        for sense_edge, latch_edge, sign in ((3, 4, 1), (6, 7, -1)):
+            fire = edge(word, sense_edge)
+            decisions = [bit(waves.at(f"v(xdut.sa{column})", edge(word, latch_edge) - 0.1 * PERIOD), vdd) for column in range(COLUMNS)]
+            reads.append(decisions)
+            for column, decision in enumerate(decisions):
+                split = waves.at(f"v(xdut.xcore.bl{column}n)", fire) - waves.at(f"v(xdut.xcore.bl{column}p)", fire)
+                if abs(split) <= 3 * SENSE_SIGMA:
+                    counts.excluded += 1
+                elif decision != int(split > 0):
+                    counts.decisions += 1
+            counts.bias += bias_faults(waves, word, fire, sign)
+            counts.rows += sum(max(waves.at(f"v(xdut.gp{row})", fire), waves.at(f"v(xdut.gn{row})", fire)) > RAISED_ROW
+                               for row in range(WORDS) if row != word)
+        code, mask = expected_outputs(*reads)
+        settled = edge(word, 7) + 0.95 * PERIOD
+        for column in range(COLUMNS):
+            counts.outputs += bit(waves.at(f"v(q{column})", settled), vdd) != code[column]
+            counts.outputs += bit(waves.at(f"v(m{column})", settled), vdd) != mask[column]
+        counts.stable += sum(mask)
+        counts.access.append(access_time(waves, word, vdd))
+    return counts
+
+
+def bias_faults(waves, word, fire, sign):
+    """One where the addressed row's gate split misses the string's own 2k*u, or the bitlines did not drop."""
+    nominal = sign * (waves.at("v(xdut.xbias.t6)", fire) - waves.at("v(xdut.xbias.t2)", fire))
+    split = waves.at(f"v(xdut.gp{word})", fire) - waves.at(f"v(xdut.gn{word})", fire)
+    supply = waves.at("v(xdut.vddv)", fire)
+    drop = numpy.mean([supply - waves.at(f"v(xdut.xcore.bl{column}{side})", fire) for column in range(COLUMNS) for side in "pn"])
+    return int(abs(split - nominal) > ROW_TOLERANCE * abs(nominal) or drop < NOMINAL_DROP / 2)
+
+
+def last_crossing(time, values, level, start, stop):
+    """Time of the last crossing of a level inside a window, or None."""
+    inside = (time >= start) & (time <= stop)
+    times, samples = time[inside], values[inside] - level
+    changes = numpy.nonzero(numpy.sign(samples[:-1]) * numpy.sign(samples[1:]) < 0)[0]
+    if not len(changes):
+        return None
+    index = changes[-1]
+    share = samples[index] / (samples[index] - samples[index + 1])
+    return float(times[index] + share * (times[index + 1] - times[index]))
+
+
+def access_time(waves, word, vdd):
+    """From the address change to the later of DONE rising and the last code or mask output settling."""
+    start, stop = edge(word, 4), edge(word, 8)
+    done = last_crossing(waves.time, waves.signals["v(done)"], vdd / 2, edge(word, 7), stop)
+    if done is None:
+        raise ValueError(f"DONE never rose after word {word}")
+    latest = done
+    for name in [f"v(q{column})" for column in range(COLUMNS)] + [f"v(m{column})" for column in range(COLUMNS)]:
+        crossing = last_crossing(waves.time, waves.signals[name], vdd / 2, start, stop)
+        if crossing is not None:
+            latest = max(latest, crossing)
+    return latest - address_change(word)
+
+
+def energy_per_bit(supply_charge, reference_charge, vdd, bits=WORDS * COLUMNS):
+    """pJ per bit from the charge delivered into VDD and into the reference pin over one pass (both reads)."""
+    if vdd <= 0:
+        raise ValueError("the supply must be positive")
+    if supply_charge <= 0 or reference_charge < 0:
+        raise ValueError("a supply took charge back, or delivered none")
+    return (supply_charge + reference_charge) * vdd / bits * 1e12

@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Write the synthesised pt_seq as a SPICE subcircuit of sky130_fd_sc_hd cells."""
+
+import argparse
+import json
+import os
+import re
+import sys
+
+SUBCKT_PORTS = (
+    ["CLK", "RSTN", "REQ"]
+    + [f"A{i}" for i in range(4)]
+    + [f"STEP{i}" for i in range(2)]
+    + [f"SA{i}" for i in range(16)]
+    + [f"ADDR{i}" for i in range(4)]
+    + [f"STEP_OUT{i}" for i in range(2)]
+    + ["POL", "ROW_EN", "PREB", "SAE"]
+    + [f"Q{i}" for i in range(16)]
+    + [f"M{i}" for i in range(16)]
+    + ["DONE", "VDDV", "VDD", "VSS"]
+)
+
+# Logic runs on VDDV, n-wells stay on VDD
+SUPPLY_PINS = {"VPWR": "VDDV", "VGND": "VSS", "VNB": "VSS", "VPB": "VDD"}
+
+# Outputs that must come straight from a flip-flop, through buffers at most
+REGISTERED_OUTPUTS = ["ADDR0", "ADDR1", "ADDR2", "ADDR3", "STEP_OUT0", "STEP_OUT1",
+                      "POL", "ROW_EN", "PREB", "SAE", "DONE"]
+
+CELL_PREFIX = "sky130_fd_sc_hd__"
+FLIP_FLOP = re.compile(r"sky130_fd_sc_hd__df[a-z]*_\d+$")
+BUFFER = re.compile(r"sky130_fd_sc_hd__(clk)?buf_\d+$")
+
+
+def fail(message):
+    sys.exit(f"netlist_seq: {message}")
+
+
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
+
+
+def read_kit_ports(path):
+    ports = {}
+    with open(path) as handle:
+        text = handle.read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].startswith(CELL_PREFIX):
+            ports[words[1]] = words[2:]
+    if not ports:
+        fail(f"no {CELL_PREFIX} subcircuits in {path}")
+    return ports
+
+
+def name_nets(module):
+    names = {}
+
+    # Port bits first, so every pin keeps its own name
+    for port, info in module["ports"].items():
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            if not isinstance(bit, int):
+                fail(f"port {port} bit {index} is tied to constant {bit!r}")
+            names[bit] = port if len(bits) == 1 else f"{port}{index}"
+
+    # Internal nets, named ones before generated ones
+    ordered = sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0))
+    for netname, info in ordered:
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            if isinstance(bit, int) and bit not in names:
+                base = spice_name(netname)
+                names[bit] = base if len(bits) == 1 else f"{base}_{index}"
+
+    used = {}
+    for bit, name in names.items():
+        key = name.upper()
+        if key in used or key in SUPPLY_PINS.values():
+            fail(f"net name {name} is not unique")
+        used[key] = bit
+    return names
+
+
+def check_ports(module, names):
+    pins = sorted(names[bit] for info in module["ports"].values() for bit in info["bits"])
+    expected = sorted(port for port in SUBCKT_PORTS if port not in ("VDDV", "VDD", "VSS"))
+    if pins != expected:
+        missing = set(expected) - set(pins)
+        extra = set(pins) - set(expected)
+        fail(f"module ports differ from the subcircuit (missing {sorted(missing)}, extra {sorted(extra)})")
+
+
+def check_drivers(module, names):
+    drivers = {}
+    for cell_name, cell in module["cells"].items():
+        for pin, direction in cell["port_directions"].items():
+            if direction != "input":
+                for bit in cell["connections"][pin]:
+                    if bit in drivers:
+                        fail(f"net {names.get(bit, bit)} has two drivers")
+                    drivers[bit] = (cell_name, cell, pin)
+
+    inputs = {bit for info in module["ports"].values() if info["direction"] == "input"
+              for bit in info["bits"]}
+    for cell_name, cell in module["cells"].items():
+        for pin, direction in cell["port_directions"].items():
+            if direction == "input":
+                for bit in cell["connections"][pin]:
+                    if not isinstance(bit, int):
+                        fail(f"input {pin} of {cell_name} is tied to constant {bit!r}")
+                    if bit not in drivers and bit not in inputs:
+                        fail(f"input {pin} of {cell_name} is undriven")
+
+    bit_of = {name: bit for bit, name in names.items()}
+    for output in REGISTERED_OUTPUTS:
+        bit = bit_of[output]
+        path = [output]
+        for _ in range(8):
+            if bit not in drivers:
+                fail(f"{output} has no driver")
+            cell_name, cell, pin = drivers[bit]
+            path.append(f"{cell_name}.{pin}")
+            if FLIP_FLOP.match(cell["type"]) and pin == "Q":
+                break
+            if not BUFFER.match(cell["type"]):
+                fail(f"{output} is not driven straight from a flip-flop: {' <- '.join(path)} ({cell['type']})")
+            bit = cell["connections"]["A"][0]
+        else:
+            fail(f"{output} passes through too many buffers")
+
+
+def natural_key(text):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
+
+
+def cell_lines(module, names, kit_ports):
+    lines = []
+    for cell_name, cell in sorted(module["cells"].items(), key=lambda item: natural_key(item[0])):
+        kind = cell["type"]
+        if kind not in kit_ports:
+            fail(f"cell {cell_name} has type {kind}, which is not a kit subcircuit")
+        connections = cell["connections"]
+        unknown = set(connections) - set(kit_ports[kind])
+        if unknown:
+            fail(f"cell {cell_name} ({kind}) has pins {sorted(unknown)} the kit subcircuit lacks")
+        nodes = []
+        for pin in kit_ports[kind]:
+            if pin in SUPPLY_PINS:
+                nodes.append(SUPPLY_PINS[pin])
+                continue
+            if pin not in connections:
+                fail(f"pin {pin} of {cell_name} ({kind}) is unconnected")
+            bits = connections[pin]
+            if len(bits) != 1 or not isinstance(bits[0], int):
+                fail(f"pin {pin} of {cell_name} ({kind}) is connected to {bits}")
+            nodes.append(names[bits[0]])
+        lines.append(wrap(f"X{spice_name(cell_name)} " + " ".join(nodes) + f" {kind}"))
+    return lines
+
+
+def wrap(line, width=100):
+    words = line.split()
+    out = [words[0]]
+    for word in words[1:]:
+        if len(out[-1]) + len(word) + 1 > width:
+            out.append("+ " + word)
+        else:
+            out[-1] += " " + word
+    return "\n".join(out)
+
+
+def main():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("json", help="Yosys JSON netlist of pt_seq")
+    parser.add_argument("spice", help="SPICE file to write")
+    parser.add_argument("--kit-spice", default=os.path.join(
+        pdk_root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
+    args = parser.parse_args()
+
+    with open(args.json) as handle:
+        design = json.load(handle)
+    modules = design.get("modules", {})
+    if list(modules) != ["pt_seq"]:
+        fail(f"expected the module pt_seq alone, found {sorted(modules)}")
+    module = modules["pt_seq"]
+
+    kit_ports = read_kit_ports(args.kit_spice)
+    names = name_nets(module)
+    check_ports(module, names)
+    check_drivers(module, names)
+    body = cell_lines(module, names, kit_ports)
+
+    text = ["* pt_seq, synthesised to sky130_fd_sc_hd", "",
+            wrap(".subckt pt_seq " + " ".join(SUBCKT_PORTS)), *body, ".ends pt_seq", ""]
+    with open(args.spice, "w") as handle:
+        handle.write("\n".join(text))
+    print(f"netlist_seq: {len(body)} cells written to {args.spice}")
+
+
+if __name__ == "__main__":
+    main()
