@@ -19,6 +19,7 @@ def main():
     print(f"errors = {counts.errors}")
     print(f"output_errors = {counts.outputs}")
     print(f"decision_errors = {counts.decisions}")
+    print(f"undecided = {counts.undecided}")
     print(f"excluded_decisions = {counts.excluded}")
     print(f"bias_errors = {counts.bias}")
     print(f"row_errors = {counts.rows}")

@@ -57,19 +57,27 @@ def read_waveforms(path):
     return Waveforms(data[:, 0], {name.lower(): data[:, index] for index, name in enumerate(names) if index})
 
 
-def bit(value, vdd):
-    """A logic level, or an error where the node sits between the rails."""
+def level(value, vdd):
+    """1 or 0, or None where the node sits between 30 and 70 % of the supply."""
     if value > 0.7 * vdd:
         return 1
     if value < 0.3 * vdd:
         return 0
-    raise ValueError(f"a logic node sits at {value:.3f} V of {vdd:.3f} V")
+    return None
+
+
+def bit(value, vdd):
+    """A logic level, or an error where the node sits between the rails."""
+    found = level(value, vdd)
+    if found is None:
+        raise ValueError(f"a logic node sits at {value:.3f} V of {vdd:.3f} V")
+    return found
 
 
 def expected_outputs(plus, minus):
-    """Code is the + read; mask is 1 where both reads agree."""
+    """Code is the + read; mask is 1 where both reads agree. None where a read did not decide."""
     code = list(plus)
-    mask = [int(first == second) for first, second in zip(plus, minus)]
+    mask = [None if None in (first, second) else int(first == second) for first, second in zip(plus, minus)]
     return code, mask
 
 
@@ -77,6 +85,7 @@ def expected_outputs(plus, minus):
 class Counts:
     outputs: int = 0
     decisions: int = 0
+    undecided: int = 0
     excluded: int = 0
     bias: int = 0
     rows: int = 0
@@ -85,7 +94,7 @@ class Counts:
 
     @property
     def errors(self):
-        return self.outputs + self.decisions + self.bias + self.rows
+        return self.outputs + self.decisions + self.undecided + self.bias + self.rows
 
 
 def judge(waves, vdd, words=WORDS):
@@ -94,11 +103,13 @@ def judge(waves, vdd, words=WORDS):
         reads = []
         for sense_edge, latch_edge, sign in ((3, 4, 1), (6, 7, -1)):
             fire = edge(word, sense_edge)
-            decisions = [bit(waves.at(f"v(xdut.sa{column})", edge(word, latch_edge) - 0.1 * PERIOD), vdd) for column in range(COLUMNS)]
+            decisions = [level(waves.at(f"v(xdut.sa{column})", edge(word, latch_edge) - 0.1 * PERIOD), vdd) for column in range(COLUMNS)]
             reads.append(decisions)
             for column, decision in enumerate(decisions):
                 split = waves.at(f"v(xdut.xcore.bl{column}n)", fire) - waves.at(f"v(xdut.xcore.bl{column}p)", fire)
-                if abs(split) <= 3 * SENSE_SIGMA:
+                if decision is None:
+                    counts.undecided += 1
+                elif abs(split) <= 3 * SENSE_SIGMA:
                     counts.excluded += 1
                 elif decision != int(split > 0):
                     counts.decisions += 1
@@ -108,9 +119,11 @@ def judge(waves, vdd, words=WORDS):
         code, mask = expected_outputs(*reads)
         settled = edge(word, 7) + 0.95 * PERIOD
         for column in range(COLUMNS):
-            counts.outputs += bit(waves.at(f"v(q{column})", settled), vdd) != code[column]
-            counts.outputs += bit(waves.at(f"v(m{column})", settled), vdd) != mask[column]
-        counts.stable += sum(mask)
+            # An output next to an undecided read, or itself between the rails, is never right.
+            for name, expected in ((f"v(q{column})", code[column]), (f"v(m{column})", mask[column])):
+                found = level(waves.at(name, settled), vdd)
+                counts.outputs += found is None or expected is None or found != expected
+        counts.stable += sum(value == 1 for value in mask)
         counts.access.append(access_time(waves, word, vdd))
     return counts
 

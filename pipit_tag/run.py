@@ -36,13 +36,15 @@ def standalone(deck_path, settings, seed):
 
 
 def words(waves, vdd):
-    """Code and mask of each word as read, in hex."""
+    """Code and mask of each word as read, bit 15 first, x where an output sits between the rails."""
     rows = []
     for word in range(read.WORDS):
         settled = read.edge(word, 7) + 0.95 * read.PERIOD
-        code = sum(read.bit(waves.at(f"v(q{column})", settled), vdd) << column for column in range(read.COLUMNS))
-        mask = sum(read.bit(waves.at(f"v(m{column})", settled), vdd) << column for column in range(read.COLUMNS))
-        rows.append((word, code, mask))
+        text = []
+        for name in ("q", "m"):
+            levels = [read.level(waves.at(f"v({name}{column})", settled), vdd) for column in reversed(range(read.COLUMNS))]
+            text.append("".join("x" if value is None else str(value) for value in levels))
+        rows.append((word, *text))
     return rows
 
 
@@ -62,7 +64,7 @@ def main(argv=None):
     if name == "read":
         waves = read.read_waveforms(folder / "read.data")
         for word, code, mask in words(waves, settings["vdd"]):
-            print(f"word {word:2d}  Q {code:04x}  M {mask:04x}")
+            print(f"word {word:2d}  Q {code}  M {mask}")
     return 0
 
 

@@ -3,6 +3,7 @@
 import re
 
 from . import spice
+from .read import level
 
 WORDS = 16
 COLUMNS = 16
@@ -106,9 +107,8 @@ def deck(header_path, netlist_path, step, data_name):
 
 
 def decisions(waves, vdd):
-    """[word][read][column] decisions of one pass."""
-    from .read import bit
-    return [[[bit(waves.at(f"v(sa{column})", decision_time(word, index)), vdd) for column in range(COLUMNS)]
+    """[word][read][column] decisions of one pass, None where a read did not decide."""
+    return [[[level(waves.at(f"v(sa{column})", decision_time(word, index)), vdd) for column in range(COLUMNS)]
              for index in (0, 1)] for word in range(WORDS)]
 
 
@@ -119,11 +119,11 @@ def splits(waves):
 
 
 def flips(enrolled, field):
-    """Bits stable at enrollment whose field read has another value or is masked, and the number enrolled."""
+    """Bits stable at enrollment whose field read has another value, is masked or is undecided, and the number enrolled."""
     count, stable = 0, 0
     for word_enrolled, word_field in zip(enrolled, field, strict=True):
         for plus, minus, field_plus, field_minus in zip(*word_enrolled, *word_field, strict=True):
-            if plus != minus:
+            if plus is None or plus != minus:
                 continue
             stable += 1
             count += field_plus != field_minus or field_plus != plus

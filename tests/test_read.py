@@ -166,3 +166,23 @@ def test_deck_timing_matches():
     deck = (Path(__file__).resolve().parent.parent / "benches/read.sp").read_text()
     assert f"pulse(0 {{vdd}} {read.FIRST_EDGE * 1e9:g}n 80p 80p 1.17n {read.PERIOD * 1e9:g}n)" in deck
     assert f"pulse(0 {{vdd}} {(read.address_change(1)) * 1e9:g}n" in deck
+
+
+def test_undecided_read_counts_and_spoils_its_outputs():
+    waves = synthetic()
+    window = (TIME > read.edge(6, 3) + 0.5e-9) & (TIME < read.edge(6, 5))
+    waves.signals["v(xdut.sa4)"] = numpy.where(window, 0.9, waves.signals["v(xdut.sa4)"])
+    counts = read.judge(waves, VDD)
+    # One undecided + read; its code and mask bits cannot be right, whatever they show.
+    assert counts.undecided == 1 and counts.outputs == 2 and counts.decisions == 0
+
+
+def test_output_between_the_rails_counts():
+    waves = synthetic()
+    window = (TIME > read.edge(9, 7) + 0.5e-9) & (TIME < read.edge(10, 7))
+    waves.signals["v(m12)"] = numpy.where(window, 0.8, waves.signals["v(m12)"])
+    assert read.judge(waves, VDD).outputs == 1
+
+
+def test_level_bands():
+    assert read.level(1.3, 1.8) == 1 and read.level(0.5, 1.8) == 0 and read.level(0.9, 1.8) is None

@@ -60,3 +60,11 @@ def test_schedule_reads_each_word_at_its_step():
     assert len(rises) == 32
     assert rises[0] == pytest.approx(stability.fire_time(0, 0)) and rises[1] == pytest.approx(stability.fire_time(0, 1))
     assert stability.decision_time(0, 1) < stability.word_start(1)
+
+
+def test_undecided_reads_in_both_orders():
+    undecided = one_word([None] + [0] * 15, [None] + [0] * 15)
+    stable_zero = one_word([0] * 16, [0] * 16)
+    # Undecided at enrollment is not enrolled; undecided in the field is a flip.
+    assert stability.flips(undecided, stable_zero) == (0, 255)
+    assert stability.flips(stable_zero, undecided) == (1, 256)

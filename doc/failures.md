@@ -39,5 +39,7 @@ The read bench (standalone, schematic, tt, seed 1) found 5 decisions against bit
 2. Input pair 4/0.5 um, latch 1/0.3 um: 10 at seed 1 and 0 at seed 2 in signoff's runs at tt, 25 and 28 at ss, and 6 % more read energy. Reverted.
 3. Always-on transmission gates between each bitline and its amplifier input, 0.42/0.5 um and then 1/0.15 um: the amplifier kicks its own inputs instead, and the strong pair at ss no longer decides in time. Reverted.
 
+The CI run of this design (signoff, schematic) counts 6 and 23 such decisions at tt, 32 and 36 at ff and 12 at ss, with splits up to 130 mV, spread over the columns and in both directions. In one read of one column both decisions came out as the one before them, which is the signature of a decision that lands after the sequencer has sampled it. At a high input common mode the input pair is so strong that both StrongARM outputs fall before the latch regenerates, and the PMOS pair then decides from the bottom. The offset bench with the gate common mode lowered by 108 mV, so that every driven cell is weak and its bitlines sit near VDDV, shows it: the gate-referred offset ratio is 0.54 and 0.61 at tt and the amplifier's own offset is 19 and 26 mV at the bitlines. A 0.42/1 um tail that limits the current brings those to 0.37 and 0.43 and to 12 and 17 mV, but then the strong pair at ss does not decide within the cycle. The next attempt has to limit the input pair's current at a high common mode without starving it at a low one.
+
 ## Read energy over its limit (open)
 The read bench (standalone, schematic, tt, seed 1) draws 134.5 pC from VDD and 12.5 pC through IREF over one pass, 1.03 pJ a bit against the limit of 1 pJ. The sequencer alone draws 3.70 pC a word at 400 MHz (its own ngspice bench at tt), 0.42 pJ a bit against its 0.25 budget, and a column draws 0.29 pC a word (column bench at tt). An equaliser without precharge pull-ups saved 3 %, but the offset bench's ratio at tt rose from 0.07 to 0.12 to 0.15 to 0.16, so it was reverted.
