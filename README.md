@@ -42,7 +42,42 @@ The whole macro is hand-written SPICE at transistor level, and the sequencer is 
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet) unless it says otherwise. RESULTS_TABLE
+Every figure below comes from the schematic, with junction areas and estimated wire loads, unless it says otherwise. The figures come from the CI run of 2026-12-20 on a clean clone (signoff, two mismatch samples where the row has them). No layout exists yet, so rows that the specification sets on the extracted array are measured on the schematic here.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| read_tt, wrong bits and rows at tt | 0 | 23 | tt, sample 2 | schematic | missed |
+| read, at every corner | 0 | 65 | fs, sample 1 | schematic | missed |
+| stable_flips, bits stable at tt that change at a corner | 0 | 0 | every corner | schematic | met |
+| stable_fraction at step 2 | at least 0.5 | 0.652 | tt, sample 2 | schematic | met |
+| sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.165 | sf, sample 1 | schematic | met |
+| access, address to code and mask | at most 25 ns | 19.65 ns | ss, sample 1 | schematic | met |
+| energy, both reads of a bit | at most 1 pJ | 1.004 pJ | tt, sample 1 | schematic | missed |
+| leakage in power-down, reference connected | at most 100 nA | 82.6 nA | ff, 85 C, 1.98 V | schematic | met |
+| id_fail | at most 1e-6 | | | model | not built |
+| flip_agreement | at most 15 % | | | model | not built |
+| seq_bench, seq_reset | 0 | | | logic | not built |
+| flow_violations, flow slack | 0, at least 0 ns | | | logic | not built |
+| strong_cell (project row) | 0 | 0 | every corner | schematic | met |
+| strong_cell_time (project row) | at most 1.9 ns | 1.72 ns | ss | schematic | met |
+| access_stretch | at most 10 ns | 19.65 ns | ss, sample 1 | schematic | unmet, gates nothing |
+| energy_stretch | at most 0.4 pJ | 1.004 pJ | tt, sample 1 | schematic | unmet, gates nothing |
+
+The read misses are wrong decisions of the sense amplifier. At a high bitline common mode (a weak cell) the StrongARM sometimes decides against a split of 50 to 130 mV, and the read bench counts every such decision beyond three sigmas of the amplifier's own offset (17.4 mV at the bitlines). The code and mask always agree with the latched decisions, no other row is ever raised, and at ss a few reads see GP - GN more than 5 % short of nominal. doc/failures.md records the three attempts so far. The energy is 0.4 % over, and the sequencer alone takes 0.42 pJ a bit of it.
+
+The stability row rests on one seed drawing the same cell thresholds at every corner. doc/mismatch_seed.md records a run that shows it, and every stability run checks it again.
+
+CPU time of one run on one thread, against the plan's budget:
+
+| Bench | CPU per run | Budget | Run |
+|---|---|---|---|
+| read | 17 to 18 min | 5 min | standalone read at tt, seeds 1 and 2 |
+| stability | about 8 min (two passes) | 4 min | standalone stability at ss, seed 3 |
+| offset | about 45 s | 2 min | signoff sim at tt |
+| leakage | 4.5 min | 1 min | standalone leakage at ff |
+| strong | about 10 s | | standalone strong at each corner |
+
+The read bench spends about two minutes reading in the models of 3,400 transistors, half of them the sequencer's standard cells, and its transient takes about 0.2 s a time step.
 
 ## Running it
 
@@ -54,7 +89,7 @@ The tests of the project's own measurement code:
 
     make test
 
-which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. CI_TIME
+which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run on a clean clone took 43 minutes on 8 cores (203 CPU minutes), against an aim of 30, because one whole-macro read takes 17 to 18 CPU minutes and the rows and the planted fault need sixteen of them. It signs off six runs at a time, since a read holds 3 GB.
 
 ## Sign-off
 
@@ -64,7 +99,30 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 Rows that are not met, and parts that are not built yet, stand in signoff/pending:
 
-PENDING_LIST
+| Key | Reason |
+|---|---|
+| pipit_tag:spec:read_tt | 6 and 23 decisions against the bitline split at tt (CI run, schematic), with splits up to 130 mV, mostly on weak cells at a high bitline common mode; three attempts in doc/failures.md |
+| pipit_tag:spec:read | wrong decisions at every corner in the CI run (6 to 23 a read at tt, 7 to 11 at sf, 12 to 24 at ss, 32 to 36 at ff, 36 to 65 at fs), one undecided read at ss, and at ss and fs up to 6 reads a pass whose GP - GN is over 5 % short of the string's 2ku |
+| pipit_tag:spec:energy | 1.004 pJ a bit at tt (CI run, schematic); the sequencer alone is 0.42 pJ a bit against its 0.25 budget |
+| pipit_tag:faults:pol_stuck_plus | read_tt already fails on the clean design, so holding POL at + has no passing row to break |
+| pipit_tag:spec:id_fail | the Python model of the screen is not built yet. It must draw both thresholds of each cell, scale the column offset and noise by the gain at their mean, and carry the strong-pair term of the strong_cell bench |
+| pipit_tag:spec:flip_agreement | the flip bench and the model it compares are not built yet |
+| pipit_tag:spec:seq_bench | the self-checking sequencer bench around the model is not built yet |
+| pipit_tag:spec:seq_reset | the sequencer's reset test in Icarus is not built yet |
+| pipit_tag:spec:flow_violations | the sequencer has not been taken through the stock OpenROAD flow yet |
+| pipit_tag:spec:flow_slack_slow | the sequencer has not been taken through the stock OpenROAD flow yet |
+| pipit_tag:spec:flow_slack_fast | the sequencer has not been taken through the stock OpenROAD flow yet |
+| pt_core_layout | the Magic Tcl layout of the 16 x 16 array with its columns is not drawn, so DRC, LVS and the extracted rows (stable_flips, access) are judged on the schematic |
+| pt_core_configuration | signoff/pt_core.toml of kind analog, with its locked limits, comes with the layout |
+| screen_model | the Python model with its pytest tests, fed by block benches at the same corner and a .noise estimate, is not built yet |
+| sequencer_bench | the sequencer's committed bench and reset test are not built yet |
+| sequencer_flow | the short script that runs the stock flow on the sequencer is not written yet |
+| datasheet | the datasheet and its plots are not written yet |
+| fault_layout | the planted layout fault comes with the layout |
+| fault_logic | the planted logic fault comes with the sequencer's bench |
+| fault_model_circuit | the planted circuit fault that moves a model figure comes with the model |
+| energy_groups | the read bench prints the total read energy only; its split by supply group is not built |
+| slow_clock_read | one read at 10 MHz at ss, outside CI, has not been run |
 
 ## Other tools and packages
 
