@@ -41,5 +41,15 @@ The read bench (standalone, schematic, tt, seed 1) found 5 decisions against bit
 
 The CI run of this design (signoff, schematic) counts 6 and 23 such decisions at tt, 32 and 36 at ff and 12 at ss, with splits up to 130 mV, spread over the columns and in both directions. In one read of one column both decisions came out as the one before them, which is the signature of a decision that lands after the sequencer has sampled it. At a high input common mode the input pair is so strong that both StrongARM outputs fall before the latch regenerates, and the PMOS pair then decides from the bottom. The offset bench with the gate common mode lowered by 108 mV, so that every driven cell is weak and its bitlines sit near VDDV, shows it: the gate-referred offset ratio is 0.54 and 0.61 at tt and the amplifier's own offset is 19 and 26 mV at the bitlines. A 0.42/1 um tail that limits the current brings those to 0.37 and 0.43 and to 12 and 17 mV, but then the strong pair at ss does not decide within the cycle. The next attempt has to limit the input pair's current at a high common mode without starving it at a low one.
 
+Three more trials used that lowered-bias offset bench at tt (two samples) and the strong-pair bench at ss and tt, all against the design as it stands (ratio 0.54 and 0.61, 19 and 26 mV at the bitlines, strong pair decided in 1.72 ns at ss):
+
+| Change | Ratio at a high common mode | Own offset at the bitlines | Strong pair at ss |
+|---|---|---|---|
+| Latch NMOS 0.5 um instead of 1 um | one column found no flip point within 250 mV | | 1.60 ns |
+| Latch PMOS 2 um instead of 1 um | 0.57 and 0.63 | 21 and 28 mV | 1.95 ns, over the 1.9 ns row |
+| Tail 1/0.3 um instead of 2/0.15 um | 0.42 and 0.49 | 14 and 19 mV | 1.97 ns, over the 1.9 ns row |
+
+None is kept. The static offset at a high common mode (19 to 26 mV at the bitlines) does not explain splits of 130 mV decided the wrong way in the read, so the read has a further, history- or pattern-dependent cause that these benches do not reproduce. The next step is a read with the StrongARM's internal nodes saved on the columns that fail.
+
 ## Read energy over its limit (open)
 The read bench (standalone, schematic, tt, seed 1) draws 134.5 pC from VDD and 12.5 pC through IREF over one pass, 1.03 pJ a bit against the limit of 1 pJ. The sequencer alone draws 3.70 pC a word at 400 MHz (its own ngspice bench at tt), 0.42 pJ a bit against its 0.25 budget, and a column draws 0.29 pC a word (column bench at tt). An equaliser without precharge pull-ups saved 3 %, but the offset bench's ratio at tt rose from 0.07 to 0.12 to 0.15 to 0.16, so it was reverted.
