@@ -137,10 +137,10 @@ def bias_faults(waves, word, fire, sign):
     return int(abs(split - nominal) > ROW_TOLERANCE * abs(nominal) or drop < NOMINAL_DROP / 2)
 
 
-def last_crossing(time, values, level, start, stop):
+def last_crossing(time, values, threshold, start, stop):
     """Time of the last crossing of a level inside a window, or None."""
     inside = (time >= start) & (time <= stop)
-    times, samples = time[inside], values[inside] - level
+    times, samples = time[inside], values[inside] - threshold
     changes = numpy.nonzero(numpy.sign(samples[:-1]) * numpy.sign(samples[1:]) < 0)[0]
     if not len(changes):
         return None

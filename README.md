@@ -63,7 +63,7 @@ Every figure below comes from the schematic, with junction areas and estimated w
 | access_stretch | at most 10 ns | 19.65 ns | ss, sample 1 | schematic | unmet, gates nothing |
 | energy_stretch | at most 0.4 pJ | 1.004 pJ | tt, sample 1 | schematic | unmet, gates nothing |
 
-The read misses are wrong decisions of the sense amplifier. At a high bitline common mode (a weak cell) the StrongARM sometimes decides against a split of 50 to 130 mV, and the read bench counts every such decision beyond three sigmas of the amplifier's own offset (17.4 mV at the bitlines). The code and mask always agree with the latched decisions, no other row is ever raised, and at ss a few reads see GP - GN more than 5 % short of nominal. doc/failures.md records the three attempts so far. The energy is 0.4 % over, and the sequencer alone takes 0.42 pJ a bit of it.
+The read misses are wrong decisions of the sense amplifier. At a high bitline common mode (a weak cell) the StrongARM sometimes decides against a split of 50 to 130 mV, and the read bench counts every such decision beyond three sigmas of the amplifier's own offset (17.4 mV at the bitlines). The code and mask always agree with the latched decisions, no other row is ever raised, and the addressed row's GP - GN stays within 5 % of nominal. At ss and fs a few reads are also counted because their mean bitline drop is under half of a 0.4 V nominal that the judge takes from tt at every corner, which is a flaw of the judge rather than of the circuit. doc/failures.md records the three attempts so far. The energy is 0.4 % over, and the sequencer alone takes 0.42 pJ a bit of it.
 
 The stability row rests on one seed drawing the same cell thresholds at every corner. doc/mismatch_seed.md records a run that shows it, and every stability run checks it again.
 
@@ -102,7 +102,7 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 | Key | Reason |
 |---|---|
 | pipit_tag:spec:read_tt | 6 and 23 decisions against the bitline split at tt (CI run, schematic), with splits up to 130 mV, mostly on weak cells at a high bitline common mode; three attempts in doc/failures.md |
-| pipit_tag:spec:read | wrong decisions at every corner in the CI run (6 to 23 a read at tt, 7 to 11 at sf, 12 to 24 at ss, 32 to 36 at ff, 36 to 65 at fs), one undecided read at ss, and at ss and fs up to 6 reads a pass whose GP - GN is over 5 % short of the string's 2ku |
+| pipit_tag:spec:read | wrong decisions at every corner in the CI run (6 to 23 a read at tt, 7 to 11 at sf, 12 to 24 at ss, 32 to 36 at ff, 36 to 65 at fs) and one undecided read at ss. Up to 6 reads a pass at ss and fs are also counted because their mean bitline drop (0.16 to 0.20 V) is under half of the 0.4 V nominal, which the read judge takes from tt at every corner |
 | pipit_tag:spec:energy | 1.004 pJ a bit at tt (CI run, schematic); the sequencer alone is 0.42 pJ a bit against its 0.25 budget |
 | pipit_tag:faults:pol_stuck_plus | read_tt already fails on the clean design, so holding POL at + has no passing row to break |
 | pipit_tag:spec:id_fail | the Python model of the screen is not built yet. It must draw both thresholds of each cell, scale the column offset and noise by the gain at their mean, and carry the strong-pair term of the strong_cell bench |

@@ -53,3 +53,6 @@ None is kept. The static offset at a high common mode (19 to 26 mV at the bitlin
 
 ## Read energy over its limit (open)
 The read bench (standalone, schematic, tt, seed 1) draws 134.5 pC from VDD and 12.5 pC through IREF over one pass, 1.03 pJ a bit against the limit of 1 pJ. The sequencer alone draws 3.70 pC a word at 400 MHz (its own ngspice bench at tt), 0.42 pJ a bit against its 0.25 budget, and a column draws 0.29 pC a word (column bench at tt). An equaliser without precharge pull-ups saved 3 %, but the offset bench's ratio at tt rose from 0.07 to 0.12 to 0.15 to 0.16, so it was reverted.
+
+## Read judge's nominal bitline drop (open)
+The read judge counts a read whose mean bitline drop is under half of NOMINAL_DROP, 0.4 V, to catch a missing reference current. That figure was taken from the column at tt, and at the cold corners the drop is smaller. In the CI run 3 to 6 reads a pass at ss and fs fell to 0.16 to 0.20 V and were counted, with GP - GN within 3.5 % of nominal on each. The nominal has to follow the corner, for example from the string's own tap voltages and the replica current, before the read row can be judged at every corner.
