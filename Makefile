@@ -18,9 +18,10 @@ test:
 demo: netlist
 	$(PYTHON) -m pipit_tag.run benches/read.sp --corner $(CORNER) --seed 1
 
+# block benches carry their own .lib call at tt and run from the project's root
 blocks:
 	for deck in benches/blocks/*.sp; do \
-		$(PYTHON) -m pipit_tag.run $$deck --corner $(CORNER) || exit 1; \
+		ngspice -b $$deck || exit 1; \
 	done
 
 signoff: netlist
