@@ -30,6 +30,11 @@ def address_change(word):
     return edge(word, 0) - ADDRESS_LEAD
 
 
+def output_time(word):
+    """When a word's code and mask are sampled: late in the cycle after E7, before the next read can move them."""
+    return edge(word, 7) + 0.95 * PERIOD
+
+
 @dataclass
 class Waveforms:
     time: numpy.ndarray
@@ -117,7 +122,7 @@ def judge(waves, vdd, words=WORDS):
             counts.rows += sum(max(waves.at(f"v(xdut.gp{row})", fire), waves.at(f"v(xdut.gn{row})", fire)) > RAISED_ROW
                                for row in range(WORDS) if row != word)
         code, mask = expected_outputs(*reads)
-        settled = edge(word, 7) + 0.95 * PERIOD
+        settled = output_time(word)
         for column in range(COLUMNS):
             # An output next to an undecided read, or itself between the rails, is never right.
             for name, expected in ((f"v(q{column})", code[column]), (f"v(m{column})", mask[column])):

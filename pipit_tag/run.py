@@ -39,7 +39,7 @@ def words(waves, vdd):
     """Code and mask of each word as read, bit 15 first, x where an output sits between the rails."""
     rows = []
     for word in range(read.WORDS):
-        settled = read.edge(word, 7) + 0.95 * read.PERIOD
+        settled = read.output_time(word)
         text = []
         for name in ("q", "m"):
             levels = [read.level(waves.at(f"v({name}{column})", settled), vdd) for column in reversed(range(read.COLUMNS))]
