@@ -39,24 +39,25 @@ RGN0 gn0i gn0 2k
 RGP1 gp1i gp1 2k
 RGN1 gn1i gn1 2k
 
-XCELL0 blp bln gp0 gn0 0 pt_cell
-XCELL1 blp bln gp1 gn1 0 pt_cell
-XCELL2 blp bln 0 0 0 pt_cell
-XCELL3 blp bln 0 0 0 pt_cell
-XCELL4 blp bln 0 0 0 pt_cell
-XCELL5 blp bln 0 0 0 pt_cell
-XCELL6 blp bln 0 0 0 pt_cell
-XCELL7 blp bln 0 0 0 pt_cell
-XCELL8 blp bln 0 0 0 pt_cell
-XCELL9 blp bln 0 0 0 pt_cell
-XCELL10 blp bln 0 0 0 pt_cell
-XCELL11 blp bln 0 0 0 pt_cell
-XCELL12 blp bln 0 0 0 pt_cell
-XCELL13 blp bln 0 0 0 pt_cell
-XCELL14 blp bln 0 0 0 pt_cell
-XCELL15 blp bln 0 0 0 pt_cell
+XCELL0 blp bln gp0 gn0 cs 0 pt_cell
+XCELL1 blp bln gp1 gn1 cs 0 pt_cell
+XCELL2 blp bln 0 0 cs 0 pt_cell
+XCELL3 blp bln 0 0 cs 0 pt_cell
+XCELL4 blp bln 0 0 cs 0 pt_cell
+XCELL5 blp bln 0 0 cs 0 pt_cell
+XCELL6 blp bln 0 0 cs 0 pt_cell
+XCELL7 blp bln 0 0 cs 0 pt_cell
+XCELL8 blp bln 0 0 cs 0 pt_cell
+XCELL9 blp bln 0 0 cs 0 pt_cell
+XCELL10 blp bln 0 0 cs 0 pt_cell
+XCELL11 blp bln 0 0 cs 0 pt_cell
+XCELL12 blp bln 0 0 cs 0 pt_cell
+XCELL13 blp bln 0 0 cs 0 pt_cell
+XCELL14 blp bln 0 0 cs 0 pt_cell
+XCELL15 blp bln 0 0 cs 0 pt_cell
 CWP blp 0 10f
 CWN bln 0 10f
+CWS cs 0 10f
 
 * clocks through 200 Ohm: precharge one cycle, develop one, fire one, as the sequencer does
 VPRE prei 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
@@ -65,7 +66,7 @@ VSAE saei 0 pulse(0 {vdd} 7.5n 80p 80p 2.42n 10n)
 RSAE saei sae 200
 CPRE preb 0 20f
 CSAE sae 0 20f
-XCOL blp bln preb sae out vdd vdd 0 pt_column
+XCOL blp bln cs preb sae out vdd vdd 0 pt_column
 CL out 0 5f
 
 .tran 10p 21n 0 50p
