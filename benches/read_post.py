@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post-processing of the read bench: prints errors and its four counts, stable_fraction, access_ns and energy."""
+"""Post-processing of the read bench: prints errors and its counts, the bitline common mode, stable_fraction, access_ns and energy."""
 
 import os
 import sys
@@ -15,16 +15,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     found = spice.values((folder / "run.log").read_text())
     charge_vdd, charge_iref = spice.require(found, ["charge_vdd", "charge_iref"])
-    counts = read.judge(read.read_waveforms(folder / "read.data"), vdd)
-    print(f"errors = {counts.errors}")
-    print(f"output_errors = {counts.outputs}")
-    print(f"decision_errors = {counts.decisions}")
-    print(f"undecided = {counts.undecided}")
-    print(f"excluded_decisions = {counts.excluded}")
-    print(f"bias_errors = {counts.bias}")
-    print(f"row_errors = {counts.rows}")
-    print(f"stable_fraction = {counts.stable / (read.WORDS * read.COLUMNS):.5f}")
-    print(f"access_ns = {max(counts.access) * 1e9:.4f}")
+    window = read.corner_window(os.environ.get("SIGNOFF_CORNER"))
+    counts = read.judge(read.read_waveforms(folder / "read.data"), vdd, window)
+    for name, value in read.figures(counts, window).items():
+        print(f"{name} = {value}")
     # ngspice's source currents flow into the + node: VVDD's is negative, the ammeter in series with IREF positive
     print(f"energy_pj_per_bit = {read.energy_per_bit(-charge_vdd, charge_iref, vdd):.5f}")
 

@@ -12,18 +12,49 @@ CYCLES_PER_WORD = 8
 ADDRESS_LEAD = PERIOD / 2
 STEP = 2
 # The sense amplifier's own offset at the bitlines: the pooled RMS of sense_sigma_mv from the
-# offset bench, two samples at each of the five corners (schematic). The input pair alone would
-# give 6 mV; the latch devices add the rest.
-SENSE_SIGMA = 17.4e-3
+# offset bench, two samples at each of the five corners (signoff sim, schematic). It includes
+# the split that the input pair's kick takes back while the latch decides.
+SENSE_SIGMA = 10.2e-3
 ROW_TOLERANCE = 0.05
 RAISED_ROW = 0.05
-# Mean drop of the 32 bitlines below VDDV when a row is on, from the column at typical.
-NOMINAL_DROP = 0.4
+
+
+@dataclass(frozen=True)
+class Window:
+    """Bitline common mode as SAE fires, in volts: any one column, and the mean of a read's sixteen."""
+    low: float
+    high: float
+    mean_low: float
+    mean_high: float
+
+    def __post_init__(self):
+        if not 0 < self.low <= self.mean_low < self.mean_high <= self.high:
+            raise ValueError(f"{self} is not a window: the mean's range must sit inside the column's")
+
+
+# From the column bench (signoff sim, schematic, no mismatch): a column over the driven pair's
+# threshold shifts of -160 to +160 mV (window_low, window_high), and the mean over -120 to +120 mV
+# (window3_low, window3_high). A missing reference current leaves every bitline at VDDV, which only
+# the mean can tell from a column with a very weak cell. Refreshed whenever the column changes.
+WINDOWS = {
+    "tt": Window(0.9767, 1.7847, 1.0317, 1.7318),
+    "ss": Window(0.6606, 1.6125, 0.7241, 1.5724),
+    "ff": Window(1.2583, 1.9466, 1.3116, 1.8809),
+    "sf": Window(0.7795, 1.5902, 0.8422, 1.5375),
+    "fs": Window(1.1620, 1.9798, 1.2116, 1.9286),
+}
 
 
 def edge(word, number):
     """Time of rising edge E<number> of a word's read."""
     return FIRST_EDGE + (word * CYCLES_PER_WORD + number) * PERIOD
+
+
+def corner_window(corner):
+    """The bitline common-mode window of a corner, by its name."""
+    if corner not in WINDOWS:
+        raise ValueError(f"there is no common-mode window for corner {corner!r}; there are {', '.join(WINDOWS)}")
+    return WINDOWS[corner]
 
 
 def address_change(word):
@@ -96,29 +127,39 @@ class Counts:
     rows: int = 0
     stable: int = 0
     access: list = field(default_factory=list)
+    modes: list = field(default_factory=list)
 
     @property
     def errors(self):
         return self.outputs + self.decisions + self.undecided + self.bias + self.rows
 
 
-def judge(waves, vdd, words=WORDS):
+def judge(waves, vdd, window, words=WORDS):
+    """Error counts of a read, each read judged at its own SAE edge, against the corner's common-mode window."""
     counts = Counts()
     for word in range(words):
         reads = []
         for sense_edge, latch_edge, sign in ((3, 4, 1), (6, 7, -1)):
-            fire = edge(word, sense_edge)
+            fire = sense_time(waves, word, sense_edge, vdd)
+            modes = []
             decisions = [level(waves.at(f"v(xdut.sa{column})", edge(word, latch_edge) - 0.1 * PERIOD), vdd) for column in range(COLUMNS)]
             reads.append(decisions)
             for column, decision in enumerate(decisions):
-                split = waves.at(f"v(xdut.xcore.bl{column}n)", fire) - waves.at(f"v(xdut.xcore.bl{column}p)", fire)
+                positive = waves.at(f"v(xdut.xcore.bl{column}p)", fire)
+                negative = waves.at(f"v(xdut.xcore.bl{column}n)", fire)
+                split = negative - positive
+                mode = (positive + negative) / 2
+                modes.append(mode)
+                counts.bias += not window.low <= mode <= window.high
                 if decision is None:
                     counts.undecided += 1
                 elif abs(split) <= 3 * SENSE_SIGMA:
                     counts.excluded += 1
                 elif decision != int(split > 0):
                     counts.decisions += 1
-            counts.bias += bias_faults(waves, word, fire, sign)
+            counts.modes += modes
+            counts.bias += not window.mean_low <= numpy.mean(modes) <= window.mean_high
+            counts.bias += row_fault(waves, word, fire, sign)
             counts.rows += sum(max(waves.at(f"v(xdut.gp{row})", fire), waves.at(f"v(xdut.gn{row})", fire)) > RAISED_ROW
                                for row in range(WORDS) if row != word)
         code, mask = expected_outputs(*reads)
@@ -133,13 +174,53 @@ def judge(waves, vdd, words=WORDS):
     return counts
 
 
-def bias_faults(waves, word, fire, sign):
-    """One where the addressed row's gate split misses the string's own 2k*u, or the bitlines did not drop."""
+def figures(counts, window):
+    """The counts and the common mode as the read bench prints them, by name."""
+    return {
+        "errors": f"{counts.errors}",
+        "output_errors": f"{counts.outputs}",
+        "decision_errors": f"{counts.decisions}",
+        "undecided": f"{counts.undecided}",
+        "excluded_decisions": f"{counts.excluded}",
+        "bias_errors": f"{counts.bias}",
+        "row_errors": f"{counts.rows}",
+        "common_mode_low_v": f"{min(counts.modes):.4f}",
+        "common_mode_high_v": f"{max(counts.modes):.4f}",
+        "window_low_v": f"{window.low:.4f}",
+        "window_high_v": f"{window.high:.4f}",
+        "stable_fraction": f"{counts.stable / (WORDS * COLUMNS):.5f}",
+        "access_ns": f"{max(counts.access) * 1e9:.4f}",
+    }
+
+
+def sense_time(waves, word, sense_edge, vdd):
+    """When SAE rises through half the supply in the cycle that starts at a word's sense edge."""
+    start = edge(word, sense_edge)
+    crossing = first_rise(waves, "v(xdut.sae)", vdd / 2, start, start + PERIOD)
+    if crossing is None:
+        raise ValueError(f"SAE does not rise through {vdd / 2:.3f} V within a period of E{sense_edge} of word {word}")
+    return crossing
+
+
+def row_fault(waves, word, fire, sign):
+    """One where the addressed row's gate split misses the string's own 2k*u."""
     nominal = sign * (waves.at("v(xdut.xbias.t6)", fire) - waves.at("v(xdut.xbias.t2)", fire))
     split = waves.at(f"v(xdut.gp{word})", fire) - waves.at(f"v(xdut.gn{word})", fire)
-    supply = waves.at("v(xdut.vddv)", fire)
-    drop = numpy.mean([supply - waves.at(f"v(xdut.xcore.bl{column}{side})", fire) for column in range(COLUMNS) for side in "pn"])
-    return int(abs(split - nominal) > ROW_TOLERANCE * abs(nominal) or drop < NOMINAL_DROP / 2)
+    return int(abs(split - nominal) > ROW_TOLERANCE * abs(nominal))
+
+
+def first_rise(waves, name, threshold, start, stop):
+    """Time of the first rising crossing of a level inside a window, or None."""
+    first, last = waves.at(name, start), waves.at(name, stop)
+    inside = (waves.time > start) & (waves.time < stop)
+    times = numpy.concatenate(([start], waves.time[inside], [stop]))
+    samples = numpy.concatenate(([first], waves.signals[name][inside], [last])) - threshold
+    rises = numpy.nonzero((samples[:-1] < 0) & (samples[1:] >= 0))[0]
+    if not len(rises):
+        return None
+    index = rises[0]
+    share = samples[index] / (samples[index] - samples[index + 1])
+    return float(times[index] + share * (times[index + 1] - times[index]))
 
 
 def last_crossing(time, values, threshold, start, stop):

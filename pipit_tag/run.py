@@ -65,6 +65,10 @@ def main(argv=None):
         waves = read.read_waveforms(folder / "read.data")
         for word, code, mask in words(waves, settings["vdd"]):
             print(f"word {word:2d}  Q {code}  M {mask}")
+        window = read.corner_window(arguments.corner)
+        counts = read.judge(waves, settings["vdd"], window)
+        for name, value in read.figures(counts, window).items():
+            print(f"{name} = {value}")
     return 0
 
 

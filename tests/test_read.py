@@ -1,15 +1,26 @@
+import tomllib
+from pathlib import Path
+
 import numpy
 import pytest
 
 from pipit_tag import read
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 TIME = numpy.arange(0, 500e-9, 0.05e-9)
 PATTERN = [[(word * 7 + column * 3) % 4 for column in range(16)] for word in range(16)]
+WINDOW = read.Window(1.0, 1.75, 1.2, 1.6)
+SAE_DELAY = 0.47e-9
 
 
-def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9):
-    """Waveforms of a healthy read: pattern values 0 and 3 are stable, 1 and 2 flip between the reads."""
+def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9, late=None):
+    """Waveforms of a healthy read: pattern values 0 and 3 are stable, 1 and 2 flip between the reads.
+
+    SAE crosses half the supply SAE_DELAY after each sense edge, or after the delay that late gives
+    for a (word, read) pair, read 0 being the + read.
+    """
+    late = late or {}
     signals = {}
 
     def steps(changes, start=0.0):
@@ -23,13 +34,16 @@ def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9):
     rows = {f"gp{row}": [] for row in range(16)} | {f"gn{row}": [] for row in range(16)}
     outputs = {f"q{column}": [] for column in range(16)} | {f"m{column}": [] for column in range(16)}
     done = []
+    sae = [(0.0, 0.0)]
     for word in range(16):
         for index, (sense, sign) in enumerate(((3, 1), (6, -1))):
             fire = read.edge(word, sense)
+            crossing = fire + late.get((word, index), SAE_DELAY)
+            sae += [(crossing - 40e-12, 0.0), (crossing + 40e-12, VDD), (fire + 1.5 * read.PERIOD, VDD), (fire + 1.5 * read.PERIOD + 80e-12, 0.0)]
             for column in range(16):
                 value = pattern[word][column]
                 decision = (value >> (1 - index)) & 1 if value in (1, 2) else value >> 1
-                decisions[column].append((fire + 0.2e-9, VDD * decision))
+                decisions[column].append((crossing + 0.3e-9, VDD * decision))
                 lines[f"{column}p"].append((fire - 1e-9, 1.4 - (split if decision else 0)))
                 lines[f"{column}n"].append((fire - 1e-9, 1.4 - (0 if decision else split)))
             rows[f"gp{word}"].append((fire - 2e-9, 0.80 + sign * 0.019))
@@ -51,17 +65,37 @@ def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9):
     for name, changes in outputs.items():
         signals[f"v({name})"] = steps(changes)
     signals["v(done)"] = steps(done)
+    times, levels = zip(*sae)
+    signals["v(xdut.sae)"] = numpy.interp(TIME, times, levels)
     signals["v(xdut.xbias.t6)"] = numpy.full(TIME.shape, 0.819)
     signals["v(xdut.xbias.t2)"] = numpy.full(TIME.shape, 0.781)
-    signals["v(xdut.vddv)"] = numpy.full(TIME.shape, 1.8)
     return read.Waveforms(TIME, signals)
 
 
+def during(start, stop):
+    return (TIME >= start) & (TIME < stop)
+
+
+def swap_bitlines(waves, column, start, stop):
+    """Exchange a column's BLP and BLN over a span, which turns its split around."""
+    span = during(start, stop)
+    positive, negative = (waves.signals[f"v(xdut.xcore.bl{column}{side})"] for side in "pn")
+    positive[span], negative[span] = negative[span].copy(), positive[span].copy()
+
+
+def shift_bitlines(waves, column, start, stop, volts):
+    for side in "pn":
+        waves.signals[f"v(xdut.xcore.bl{column}{side})"][during(start, stop)] += volts
+
+
 def test_healthy_read_has_no_errors():
-    counts = read.judge(synthetic(), VDD)
-    assert (counts.outputs, counts.decisions, counts.bias, counts.rows) == (0, 0, 0, 0)
+    counts = read.judge(synthetic(), VDD, WINDOW)
+    assert (counts.outputs, counts.decisions, counts.undecided, counts.bias, counts.rows) == (0, 0, 0, 0, 0)
     assert counts.stable == sum(value in (0, 3) for word in PATTERN for value in word)
     assert counts.excluded == 0
+    # 1.4 and 1.3 V on every column
+    assert len(counts.modes) == 16 * 2 * 16
+    assert min(counts.modes) == pytest.approx(1.35) and max(counts.modes) == pytest.approx(1.35)
 
 
 def test_a_wrong_code_bit_counts_once():
@@ -70,20 +104,20 @@ def test_a_wrong_code_bit_counts_once():
     after = TIME > read.edge(2, 4) + 0.5e-9
     before = TIME < read.edge(3, 4)
     waves.signals[name] = numpy.where(after & before, VDD - waves.signals[name], waves.signals[name])
-    assert read.judge(waves, VDD).outputs == 1
+    assert read.judge(waves, VDD, WINDOW).outputs == 1
 
 
 def test_decision_against_the_bitlines():
     waves = synthetic()
     window = (TIME > read.edge(4, 3)) & (TIME < read.edge(4, 5))
     waves.signals["v(xdut.sa9)"] = numpy.where(window, VDD - waves.signals["v(xdut.sa9)"], waves.signals["v(xdut.sa9)"])
-    counts = read.judge(waves, VDD)
+    counts = read.judge(waves, VDD, WINDOW)
     # The flipped + decision disagrees with its 100 mV split, and the mask of that bit changes with it.
     assert counts.decisions == 1 and counts.outputs == 2
 
 
 def test_small_splits_are_excluded_not_judged():
-    counts = read.judge(synthetic(split=0.03), VDD)
+    counts = read.judge(synthetic(split=0.03), VDD, WINDOW)
     assert counts.decisions == 0 and counts.excluded == 16 * 16 * 2
 
 
@@ -92,26 +126,28 @@ def test_polarity_stuck_counts_every_minus_read():
     for row in range(16):
         waves.signals[f"v(xdut.gp{row})"] = numpy.where(waves.signals[f"v(xdut.gp{row})"] > 0, 0.819, 0.0)
         waves.signals[f"v(xdut.gn{row})"] = numpy.where(waves.signals[f"v(xdut.gn{row})"] > 0, 0.781, 0.0)
-    assert read.judge(waves, VDD).bias == 16
+    assert read.judge(waves, VDD, WINDOW).bias == 16
 
 
-def test_missing_reference_current_counts():
+def test_missing_reference_current_counts_every_column():
     waves = synthetic()
     for column in range(16):
         for side in "pn":
             waves.signals[f"v(xdut.xcore.bl{column}{side})"][:] = 1.79
-    assert read.judge(waves, VDD).bias == 32
+    counts = read.judge(waves, VDD, WINDOW)
+    # every column of every read, and every read's mean
+    assert counts.bias == 17 * 2 * 16 and counts.excluded == 16 * 2 * 16
 
 
 def test_another_row_raised():
     waves = synthetic()
     waves.signals["v(xdut.gn11)"] = waves.signals["v(xdut.gn11)"] + 0.3 * ((TIME > read.edge(2, 0)) & (TIME < read.edge(3, 0)))
-    assert read.judge(waves, VDD).rows == 2
+    assert read.judge(waves, VDD, WINDOW).rows == 2
 
 
 def test_access_takes_the_later_of_done_and_mask():
-    early = read.judge(synthetic(done_delay=0.3e-9, mask_delay=0.1e-9), VDD).access
-    late = read.judge(synthetic(done_delay=0.1e-9, mask_delay=0.6e-9), VDD).access
+    early = read.judge(synthetic(done_delay=0.3e-9, mask_delay=0.1e-9), VDD, WINDOW).access
+    late = read.judge(synthetic(done_delay=0.1e-9, mask_delay=0.6e-9), VDD, WINDOW).access
     lead = read.edge(0, 7) - read.address_change(0)
     assert max(early) == pytest.approx(lead + 0.3e-9, abs=0.06e-9)
     assert max(late) == pytest.approx(lead + 0.6e-9, abs=0.06e-9)
@@ -121,7 +157,7 @@ def test_access_fails_without_done():
     waves = synthetic()
     waves.signals["v(done)"][:] = 0
     with pytest.raises(ValueError, match="DONE"):
-        read.judge(waves, VDD)
+        read.judge(waves, VDD, WINDOW)
 
 
 def test_energy_per_bit():
@@ -172,7 +208,7 @@ def test_undecided_read_counts_and_spoils_its_outputs():
     waves = synthetic()
     window = (TIME > read.edge(6, 3) + 0.5e-9) & (TIME < read.edge(6, 5))
     waves.signals["v(xdut.sa4)"] = numpy.where(window, 0.9, waves.signals["v(xdut.sa4)"])
-    counts = read.judge(waves, VDD)
+    counts = read.judge(waves, VDD, WINDOW)
     # One undecided + read; its code and mask bits cannot be right, whatever they show.
     assert counts.undecided == 1 and counts.outputs == 2 and counts.decisions == 0
 
@@ -181,8 +217,142 @@ def test_output_between_the_rails_counts():
     waves = synthetic()
     window = (TIME > read.edge(9, 7) + 0.5e-9) & (TIME < read.edge(10, 7))
     waves.signals["v(m12)"] = numpy.where(window, 0.8, waves.signals["v(m12)"])
-    assert read.judge(waves, VDD).outputs == 1
+    assert read.judge(waves, VDD, WINDOW).outputs == 1
 
 
 def test_level_bands():
     assert read.level(1.3, 1.8) == 1 and read.level(0.5, 1.8) == 0 and read.level(0.9, 1.8) is None
+
+
+@pytest.mark.parametrize("index, sense", [(0, 3), (1, 6)])
+def test_split_is_judged_where_sae_rises(index, sense):
+    # SAE of this read crosses 1.5 ns after its clock edge, and column 2's split turns around 1 ns after it.
+    fire = read.edge(5, sense)
+    waves = synthetic(late={(5, index): 1.5e-9})
+    swap_bitlines(waves, 2, fire - 2e-9, fire + 1e-9)
+    before = waves.at("v(xdut.xcore.bl2n)", fire) - waves.at("v(xdut.xcore.bl2p)", fire)
+    decision = read.level(waves.at("v(xdut.sa2)", read.edge(5, sense + 1) - 0.1 * read.PERIOD), VDD)
+    assert decision != int(before > 0)
+    counts = read.judge(waves, VDD, WINDOW)
+    assert (counts.decisions, counts.excluded, counts.outputs) == (0, 0, 0)
+
+    # The reverse: right at the clock edge, wrong when SAE rises
+    waves = synthetic(late={(5, index): 1.5e-9})
+    swap_bitlines(waves, 2, fire + 1e-9, fire + 2e-9)
+    counts = read.judge(waves, VDD, WINDOW)
+    assert (counts.decisions, counts.excluded, counts.outputs) == (1, 0, 0)
+
+
+def test_sense_time_is_the_rising_crossing_of_sae():
+    waves = synthetic(late={(3, 1): 0.9e-9})
+    assert read.sense_time(waves, 3, 3, VDD) == pytest.approx(read.edge(3, 3) + SAE_DELAY, abs=5e-12)
+    assert read.sense_time(waves, 3, 6, VDD) == pytest.approx(read.edge(3, 6) + 0.9e-9, abs=5e-12)
+
+
+def test_missing_sae_crossing_fails():
+    waves = synthetic()
+    waves.signals["v(xdut.sae)"][during(read.edge(3, 6), read.edge(3, 8))] = 0
+    with pytest.raises(ValueError, match="SAE"):
+        read.judge(waves, VDD, WINDOW)
+    # one that comes only after the read's cycle
+    with pytest.raises(ValueError, match="SAE"):
+        read.judge(synthetic(late={(7, 0): 2.6e-9}), VDD, WINDOW)
+    # one that is already high at the clock edge
+    waves = synthetic()
+    waves.signals["v(xdut.sae)"][:] = VDD
+    with pytest.raises(ValueError, match="SAE"):
+        read.judge(waves, VDD, WINDOW)
+    waves = synthetic()
+    del waves.signals["v(xdut.sae)"]
+    with pytest.raises(KeyError):
+        read.judge(waves, VDD, WINDOW)
+
+
+@pytest.mark.parametrize("volts, low, high", [(0.45, 1.35, 1.80), (-0.45, 0.90, 1.35)])
+def test_one_column_outside_the_window(volts, low, high):
+    waves = synthetic()
+    shift_bitlines(waves, 7, read.edge(4, 3), read.edge(4, 4), volts)
+    counts = read.judge(waves, VDD, WINDOW)
+    assert counts.bias == 1 and counts.decisions == 0
+    assert min(counts.modes) == pytest.approx(low) and max(counts.modes) == pytest.approx(high)
+
+
+@pytest.mark.parametrize("high_word, low_word", [(2, 9), (9, 2)])
+def test_figures_take_the_extremes_of_the_common_mode(high_word, low_word):
+    waves = synthetic()
+    shift_bitlines(waves, 3, read.edge(high_word, 6), read.edge(high_word, 7), 0.3)
+    shift_bitlines(waves, 12, read.edge(low_word, 3), read.edge(low_word, 4), -0.2)
+    figures = read.figures(read.judge(waves, VDD, WINDOW), WINDOW)
+    assert figures["common_mode_low_v"] == "1.1500" and figures["common_mode_high_v"] == "1.6500"
+    assert figures["bias_errors"] == "0" and figures["errors"] == "0"
+
+
+def test_figures_name_every_count():
+    figures = read.figures(read.judge(synthetic(), VDD, WINDOW), WINDOW)
+    for name in ("errors", "output_errors", "decision_errors", "undecided", "excluded_decisions", "bias_errors",
+                 "row_errors", "stable_fraction", "access_ns"):
+        assert name in figures
+    assert (figures["window_low_v"], figures["window_high_v"]) == ("1.0000", "1.7500")
+
+
+def test_row_and_raised_rows_are_judged_where_sae_rises():
+    fire = read.edge(8, 3)
+    # GP - GN of the addressed row right only from 0.3 ns after the clock edge
+    waves = synthetic()
+    for name in ("v(xdut.gp8)", "v(xdut.gn8)"):
+        waves.signals[name][during(fire - 1e-9, fire + 0.3e-9)] = 0.8
+    assert read.judge(waves, VDD, WINDOW).bias == 0
+    waves = synthetic()
+    for name in ("v(xdut.gp8)", "v(xdut.gn8)"):
+        waves.signals[name][during(fire + 0.3e-9, fire + 1e-9)] = 0.8
+    assert read.judge(waves, VDD, WINDOW).bias == 1
+    # another row raised before SAE and low again when it rises, or the other way round
+    waves = synthetic()
+    waves.signals["v(xdut.gn11)"][during(fire - 1e-9, fire + 0.3e-9)] = 0.3
+    assert read.judge(waves, VDD, WINDOW).rows == 0
+    waves = synthetic()
+    waves.signals["v(xdut.gn11)"][during(fire + 0.3e-9, fire + 1e-9)] = 0.3
+    assert read.judge(waves, VDD, WINDOW).rows == 1
+
+
+def test_corner_windows():
+    with open(ROOT / "signoff/pipit_tag.limits.toml", "rb") as stream:
+        corners = {entry["name"]: entry["vdd"] for entry in tomllib.load(stream)["corner"]}
+    assert set(read.WINDOWS) == set(corners)
+    for name, vdd in corners.items():
+        # a missing reference current leaves the bitlines at the supply, which the mean must reject
+        assert read.corner_window(name).mean_high < vdd
+    for name in ("typ", "TT", "", None):
+        with pytest.raises(ValueError, match="corner"):
+            read.corner_window(name)
+
+
+def test_a_window_turned_around_fails():
+    with pytest.raises(ValueError):
+        read.Window(1.75, 1.0, 1.2, 1.6)
+    with pytest.raises(ValueError):
+        read.Window(1.0, 1.75, 1.6, 1.2)
+    # the mean's range must lie inside the column's
+    with pytest.raises(ValueError):
+        read.Window(1.0, 1.75, 0.9, 1.6)
+    with pytest.raises(ValueError):
+        read.Window(1.0, 1.75, 1.2, 1.8)
+
+
+@pytest.mark.parametrize("volts, counted", [(0.3, 1), (-0.3, 1), (0.1, 0), (-0.1, 0)])
+def test_a_read_whose_mean_leaves_the_window(volts, counted):
+    waves = synthetic()
+    for column in range(16):
+        shift_bitlines(waves, column, read.edge(5, 6), read.edge(5, 7), volts)
+    counts = read.judge(waves, VDD, WINDOW)
+    assert counts.bias == counted and counts.decisions == 0
+
+
+def test_demo_prints_words_and_counts(monkeypatch, capsys, tmp_path):
+    from pipit_tag import run
+    monkeypatch.setattr(run.spice, "run", lambda text, folder, name: "charge_vdd = -1e-10\n")
+    monkeypatch.setattr(run.read, "read_waveforms", lambda path: synthetic())
+    assert run.main([str(ROOT / "benches/read.sp"), "--corner", "tt", "--folder", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith("word ") for line in lines) == 16
+    assert "errors = 0" in lines and f"window_low_v = {read.corner_window('tt').low:.4f}" in lines
