@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Column offset bench: prints ratio, offset_sigma_mv and cell_sigma_mv for one corner and seed."""
+"""Column offset bench: ratio and its sigmas as drawn and with the driven cells 80 mV weaker and stronger."""
 
 import os
 import sys
@@ -14,14 +14,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     text = spice.run(offset.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd), folder, "offset")
-    found = spice.values(text)
-    flips, driven, every = offset.flips_and_thresholds(found, vdd)
-    sense = offset.sense_offsets(found)
-    ratio, offset_sigma, cell_sigma = offset.ratio(offset.column_offsets(flips, driven), every)
-    print(f"ratio = {ratio:.5f}")
-    print(f"offset_sigma_mv = {offset_sigma * 1000:.4f}")
-    print(f"cell_sigma_mv = {cell_sigma * 1000:.4f}")
-    print(f"sense_sigma_mv = {(sum(value * value for value in sense) / len(sense)) ** 0.5 * 1000:.4f}")
+    try:
+        figures = offset.figures(spice.values(text))
+    except ValueError as error:
+        sys.exit(f"offset: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5f}" if name.startswith("ratio") else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":
