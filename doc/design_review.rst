@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review and S1 to S4 from the second. A run named as later work has not been made yet, and its part is on the pending list.
+The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review, S1 to S4 from the second, and R10 to R16 from the review of the first landed circuit, which read its waveforms and swept one cell pair at DC. A run named as later work has not been made yet, and its part is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,38 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - Degrades
      - The model is to draw both thresholds of each cell and scale offset and noise by the gain at their mean. The offset bench already refers each column's offset through its own cell.
      - Later work (the model), listed as pending.
+   * - R10
+     - Resistive loads with follower clamps gave a gain of 5.4 at the nominal cell but 0.45 to 0.66 with the pair's average threshold 150 mV off, and a common mode from 1.08 V to VDDV. Most wrong decisions sat above 1.55 V.
+     - Blocks
+     - Diode-connected lvt PMOS loads with a cross-coupled pair at 0.7 of their size, precharge to VDDV, and a footer that lets the cells conduct only from PREB rising to SAE rising.
+     - The column bench (window, gain at SAE, kick, decision time at every corner over -160 to +160 mV), read_tt and read.
+   * - R11
+     - The StrongARM decided against splits of over 100 mV at a high common mode.
+     - Blocks
+     - The read with the amplifier's nodes saved showed the slow SAE edge leaving the outputs in reset while the input pair had already emptied X1 and X2. A local two-inverter clock in each column and 2/0.3 um latch NMOS (see the failures log).
+     - read_tt, read, the column bench's decision time, and strong_cell_time.
+   * - R12
+     - The judge took the split at the clock edge, used a fixed nominal bitline drop from tt, and checked only the mean common mode.
+     - Degrades
+     - The judge takes each split and common mode at SAE's own 50 % crossing and holds every column, and each read's mean, to the window that the column bench gives at that corner.
+     - The read judge's unit tests (a late SAE, one column out of the window, a read whose mean leaves it), and read.
+   * - R13
+     - Without clamps a strong cell's bitlines settle near 0.65 V at ss, under the first cut's amplifier floor.
+     - Blocks
+     - An lvt input pair of 4/0.5 um decides 0.70 V at ss. The column bench shows the floor of the window at every corner.
+     - strong_cell and strong_cell_time at every corner, and the column bench at ss.
+   * - R14
+     - The energy budget did not close, because the cells conducted from E1 to E7.
+     - Degrades
+     - The footer cuts the cell current during both precharges and while the amplifier decides.
+     - energy at tt. The split by block is later work.
+   * - R15
+     - A weak cell's gain at SAE is set by its develop time, about gm·T/C, and the first cut's amplifier offset was too large for it.
+     - Degrades
+     - The gain at SAE is measured in a 400 MHz transient, and the amplifier's own offset at the top of the window was brought to about 15 mV.
+     - The column bench's gain_weak, and the offset bench's ratios as drawn and with the driven cells 80 mV weak and strong.
+   * - R16
+     - The read took 17 to 18 CPU minutes and the CI run list did not fit its time.
+     - Degrades
+     - The read's saved vectors are listed once. Shortening the read further is later work.
+     - The CI wall time in the README.

@@ -15,14 +15,30 @@ The whole macro is hand-written SPICE at transistor level, and the sequencer is 
 
 | Block | File | Contents |
 |---|---|---|
-| pt_cell | design/pt_cell.spice | The matched pair, W 0.42 um, L 0.15 um, drains on the column's two bitlines |
-| pt_column | design/pt_column.spice | Triode PMOS loads, lvt bitline clamps, precharge and equalise, StrongARM, buffered NOR latch |
+| pt_cell | design/pt_cell.spice | The matched pair, W 0.42 um, L 0.15 um, drains on the column's two bitlines, sources on its footed source line |
+| pt_column | design/pt_column.spice | Diode-connected lvt PMOS loads with a cross-coupled pair, precharge to VDDV and equalise, cell footer, StrongARM with a local clock, buffered NOR latch |
 | pt_core | design/pt_core.spice | 16 rows of 16 cells, dummy rows and row ends, 16 columns, estimated wire loads |
 | pt_decoder | design/pt_decoder.spice | Predecoded 4-to-16 decoder gated by ROW_EN, lvt row switches, row clamps |
 | pt_bias | design/pt_bias.spice | res_high_po string on 16 cell replicas, step and polarity taps, IREF switch and pull-downs for PD |
 | pt_power | design/pt_power.spice | hvt PMOS header from VDD to VDDV, MOS decoupling |
 | pt_seq | rtl/pt_seq.sv | Read sequencer with clock-gated code, mask and address registers |
 | pipit_tag | design/pipit_tag.spice | Top level |
+
+## The column
+
+Each column's two bitlines are precharged to VDDV while PREB is low, and the cells stay off because their common source line is footed. When PREB rises the addressed pair pulls its bitlines down for one cycle, and the footer opens again as SAE rises, so the split is frozen while the amplifier decides. A weak cell integrates its current on about 35 fF and never turns the loads on, so its gain at SAE is roughly gm·T/C. A strong cell turns on the diode-connected lvt loads, and their cross-coupled pair (0.7 of the diodes) keeps the differential impedance high while the diodes hold the common mode up. The StrongARM has a 4/0.5 um lvt input pair and runs from a local two-inverter copy of SAE, so its resets release as its tail fires whatever the slope of the shared SAE line.
+
+The column bench (benches/column.sp) reads one column with its sixteen cells at 400 MHz, first with -10 mV and then with +10 mV across the driven pair, whose average threshold is shifted from -160 to +160 mV in 40 mV steps (4 sigma of the pair average either way). Its figures, from signoff sim at each corner on the schematic without mismatch:
+
+| Corner | Common mode at SAE, every shift | Within 120 mV | Gain at SAE, 80 mV weak | 120 mV weak | Kick at the decision | Slowest decision |
+|---|---|---|---|---|---|---|
+| tt | 0.98 to 1.78 V | 1.03 to 1.73 V | 2.71 | 1.66 | 10.5 mV | 0.57 ns |
+| ss | 0.66 to 1.61 V | 0.72 to 1.57 V | 2.36 | 1.31 | 8.7 mV | 1.39 ns |
+| ff | 1.26 to 1.95 V | 1.31 to 1.88 V | 2.96 | 1.96 | 10.0 mV | 0.41 ns |
+| sf | 0.78 to 1.59 V | 0.84 to 1.54 V | 2.48 | 1.61 | 11.8 mV | 0.73 ns |
+| fs | 1.16 to 1.98 V | 1.21 to 1.93 V | 2.97 | 1.66 | 10.3 mV | 0.47 ns |
+
+The kick is the change of the split, at the moment the latch decides, against a twin column whose amplifier never fires. It is over its 5 mV budget, because the input pair's channels take charge from floating bitlines (design failures log, "Bitline kick above its budget"). The read judge holds every column's common mode at SAE to the first window and each read's mean to the second.
 
 ## Pins
 

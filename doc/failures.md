@@ -32,7 +32,7 @@ The first whole-macro read ran with IREF at 126 uA, so one string unit was 30 mV
 ## Operating point of the powered-down macro
 Started from its operating point, the read bench spent five minutes in gmin stepping before the transient began. The read and leakage benches now start every node at 0 V and ramp the supplies in 1 ns with PD high, which is where power-down leaves the macro anyway.
 
-## Sense amplifier decides against clear bitline splits (open)
+## Sense amplifier decides against clear bitline splits
 The read bench (standalone, schematic, tt, seed 1) found 5 decisions against bitline splits of 54 to 133 mV, beyond three sigmas of the amplifier's own offset (17.4 mV at the bitlines, from the offset bench). Every one sat at a bitline common mode of 1.57 to 1.75 V, that is on a weak cell. The same column decides differently on splits of the same size from one read to the next. The amplifier's kick pulls both bitlines down by up to 450 mV through its input pair when SAE rises. A single column with no mismatch and a planted 25 mV input offset decides correctly at the same splits and common mode, so the cause needs mismatch and the whole array, and it has not been isolated yet. Three attempts are recorded:
 
 1. Input pair 2/0.5 um, latch 1/0.15 um (the design as it stands): 5 such decisions at seed 1.
@@ -51,8 +51,44 @@ Three more trials used that lowered-bias offset bench at tt (two samples) and th
 
 None is kept. The static offset at a high common mode (19 to 26 mV at the bitlines) does not explain splits of 130 mV decided the wrong way in the read, so the read has a further, history- or pattern-dependent cause that these benches do not reproduce. The next step is a read with the StrongARM's internal nodes saved on the columns that fail.
 
-## Read energy over its limit (open)
+### What the internal nodes showed
+The read was repeated at tt on mismatch sample 2 (signoff sim of the read bench, schematic, first-cut column) with X1, X2, OUT1, OUT2, SET, RESET, TAIL and SAE saved on columns 6 and 11, and then once more by hand with the same deck saving them on all sixteen columns. That run counted 19 decisions against the split. Its splits differ from the ones noted from the CI run, and in it word 15, column 11 and word 11, column 6 both read correctly:
+
+| Word, column, read | Split at the clock edge | Split as SAE crossed 50 % | Internal nodes | Decision |
+|---|---|---|---|---|
+| 15, 11, + | +203 mV | +212 mV | X1 leads X2, OUT1 falls, SET rises | 1, right |
+| 15, 11, - | -84 mV | -80 mV | X2 leads, OUT2 falls, RESET rises | 0, right |
+| 11, 6, + | +267 mV | +250 mV | X1 leads, OUT1 falls | 1, right |
+| 11, 6, - | +60 mV | +63 mV | X1 leads, OUT1 falls | 1, right |
+
+SAE crossed 50 % at the columns 0.47 ns after the clock edge and took about 0.2 ns from 10 to 90 %. Eighteen of the nineteen wrong decisions sat at a common mode of 1.23 to 1.67 V with splits of 54 to 127 mV, and the same split was seen at the clock edge and at SAE. The nodes of word 9, column 13 (+127 mV at 1.58 V) show how they went wrong. The input pair did its job, since X1 fell ahead of X2 and was 450 mV below it 0.5 ns after the edge. But SAE was still only at 1.1 V then, so the reset devices held OUT1 and OUT2 up while the latch NMOS were already driven hard from X1 and X2. OUT2 slipped first, by 29 mV, and the latch regenerated from that and reset the bit. At a high common mode the input pair empties X1 and X2 before the slow SAE edge has released the outputs, so the decision falls to the reset and latch devices instead of the bitlines. Only one wrong decision (word 6, column 0, -96 mV at the edge and -37 mV at SAE, 1.10 V) was the clamp effect of the design review's R12.
+
+### Fix
+The column was rebuilt as the README's section "The column" describes. The StrongARM now has a local two-inverter clock, so its resets release and its tail fires within about 40 ps of each other whatever the SAE line's slope, and its latch NMOS are 2/0.3 um, which cuts the mismatch that sets the offset once the input pair leaves saturation. In the first read of the new column without the local clock (signoff sim, tt, two samples, judged at the clock edge) 18 and 2 decisions still went against splits of 52 to 146 mV at 1.43 to 1.64 V. With the local clock the same read counted none, and the largest split that any decision went against was 11 mV in sample 1 and 8.5 mV in sample 2, taken where SAE crosses 50 %.
+
+## Column rework: offset at a high common mode
+With precharge to VDDV a weak cell's bitlines sit within 50 to 200 mV of VDDV as SAE fires, so the StrongARM must hold its offset up to the rail. A bench of the amplifier alone (24 mismatch samples, each input driven through 40 kOhm and 30 fF, a bisection for each flip point, not kept in the project) showed where its offset comes from. With a 2/0.5 um lvt input pair and 1/0.15 um latch devices the offset sigma at tt was 9.6 mV at a 0.8 V common mode and 25 mV at 1.53 V, because above about VDD - 0.4 V the input pair leaves saturation before the latch NMOS turn on, and their mismatch decides. Three changes were tried:
+
+1. A current-limited tail, its gate switched to a diode biased at 40 to 150 uA: 27 to 28 mV at a common mode of VDD, no better. At 20 uA the amplifier did not decide within 2.3 ns.
+2. Latch devices of 2/0.3 um and 2/0.5 um on both sides: 19 mV at VDD, and 2/0.5 um did not decide below 0.9 V at ss.
+3. A 4/0.5 um lvt input pair with 2/0.3 um latch NMOS and 1/0.15 um latch PMOS: 10.3 mV at 1.53 V (tt), 12.8 mV at 1.80 V (ff) and 15 to 16 mV at VDD at every corner, deciding a 0.75 V common mode at ss in 1.25 ns. This is the design.
+
+## Column rework: precharge to one diode drop
+The first reworked column precharged each bitline through a switched lvt diode to about VDDV - VSG, to keep the common mode lower. The column bench (signoff sim, schematic) put the top of the window at 1.53 V at tt and 1.81 V at ff. With the larger input pair that rose to 1.60 and 1.94 V: the amplifier's reset pulls both bitlines up when SAE falls, and a diode precharge cannot pull them back down, so the level depended on the last decision. The column now precharges to VDDV through switches, which set the level from either side.
+
+## Column rework: biased tail
+A tail of 6.72/0.15 um whose gate was switched to the cell replicas' node (about 40 uA) was tried to cut the bitline kick. In the column bench (signoff sim, schematic) the decision took 1.32 ns at tt and 2.13 ns at sf, no case decided at ss, and the differential kick stayed at 10 to 12 mV. The tail is a plain 2/0.15 um switch again.
+
+## Column rework: local clock made smaller
+To save read energy the local clock's inverters were cut to 0.42 um at the input and 1/0.5 um at the output. The local clock's rising edge then took 80 ps from 10 to 90 % instead of 59 ps, and the read at tt (signoff sim, two samples, the present judge) had decisions against splits of 57 mV in sample 1 and of 48, 48 and 30 mV in sample 2, all at common modes of 1.43 to 1.71 V, where the design with the faster edge stayed under 11 mV. Only the rising edge matters, so the output PMOS is 2 um again and the rest of the clock stays small: the edge is 55 ps, the largest split decided against is again 11 mV, and the read energy is 0.98 to 0.99 pJ a bit.
+
+## Bitline kick above its budget (open)
+When the input pair turns on its channels take charge from the bitlines, which float for a weak cell. The column bench (signoff sim, schematic, 10 mV at the gates) finds the split at the moment the latch decides 9 to 12 mV away from that of a twin column whose amplifier never fires, against a budget of 5 mV. In the read (tt, sample 2) both bitlines drop by about 0.4 V within 0.2 ns of SAE and the split shrinks to about half. The kick is counted in the amplifier's own offset referred to the split at SAE, which the offset bench measures, so the read judge's exclusion band includes it.
+
+## Read energy over its limit
 The read bench (standalone, schematic, tt, seed 1) draws 134.5 pC from VDD and 12.5 pC through IREF over one pass, 1.03 pJ a bit against the limit of 1 pJ. The sequencer alone draws 3.70 pC a word at 400 MHz (its own ngspice bench at tt), 0.42 pJ a bit against its 0.25 budget, and a column draws 0.29 pC a word (column bench at tt). An equaliser without precharge pull-ups saved 3 %, but the offset bench's ratio at tt rose from 0.07 to 0.12 to 0.15 to 0.16, so it was reverted.
 
-## Read judge's nominal bitline drop (open)
-The read judge counts a read whose mean bitline drop is under half of NOMINAL_DROP, 0.4 V, to catch a missing reference current. That figure was taken from the column at tt, and at the cold corners the drop is smaller. In the CI run 3 to 6 reads a pass at ss and fs fell to 0.16 to 0.20 V and were counted, with GP - GN within 3.5 % of nominal on each. The nominal has to follow the corner, for example from the string's own tap voltages and the replica current, before the read row can be judged at every corner.
+The reworked column first drew 1.02 to 1.03 pJ a bit (signoff sim, tt, two samples): its larger StrongARM and local clock cost more than the footer saved. Gating the footer off while SAE is high, precharge devices of 0.5 um and a local clock whose input and falling side are minimum size brought it to 0.98 to 0.99 pJ a bit. A column now draws 0.29 pC a word at tt for a nominal cell (the same column bench deck with a supply of its own, not kept).
+
+## Read judge's nominal bitline drop
+The read judge counts a read whose mean bitline drop is under half of NOMINAL_DROP, 0.4 V, to catch a missing reference current. That figure was taken from the column at tt, and at the cold corners the drop is smaller. In the CI run 3 to 6 reads a pass at ss and fs fell to 0.16 to 0.20 V and were counted, with GP - GN within 3.5 % of nominal on each. The nominal has to follow the corner, for example from the string's own tap voltages and the replica current, before the read row can be judged at every corner. The judge now drops the nominal and holds each column's common mode at SAE, and each read's mean, to the windows that the column bench gives at the run's corner.
