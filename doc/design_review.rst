@@ -36,7 +36,7 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - With IREF missing or POL stuck at +, every decision fell inside the exclusion margin and the read passed.
      - Degrades
      - errors adds four counts: code and mask against the latched decisions, decisions against the bitline split outside three sense-amplifier sigmas, the row's GP - GN against the string's own 2ku and the bitline drop, and rows raised other than the addressed one.
-     - read and its unit tests. The planted fault pol_stuck_plus is built, but it can show a catch only once read_tt passes on the clean design.
+     - read and its unit tests, and the planted fault pol_stuck_plus, which the CI run catches through read_tt.
    * - R6
      - Rows switched with the address, and a row could not charge in the time left after decode.
      - Degrades

@@ -32,15 +32,15 @@ class Window:
             raise ValueError(f"{self} is not a window: the mean's range must sit inside the column's")
 
 
-# From the column bench (signoff sim, schematic, no mismatch): a column over the driven pair's
+# From the column bench in the CI run (schematic, no mismatch): a column over the driven pair's
 # threshold shifts of -160 to +160 mV (window_low, window_high), and the mean over -120 to +120 mV
 # (window3_low, window3_high). A missing reference current leaves every bitline at VDDV, which only
 # the mean can tell from a column with a very weak cell. Refreshed whenever the column changes.
 WINDOWS = {
     "tt": Window(0.9767, 1.7847, 1.0317, 1.7318),
-    "ss": Window(0.6606, 1.6125, 0.7241, 1.5724),
-    "ff": Window(1.2583, 1.9466, 1.3116, 1.8809),
-    "sf": Window(0.7795, 1.5902, 0.8422, 1.5375),
+    "ss": Window(0.6606, 1.6128, 0.7241, 1.5726),
+    "ff": Window(1.2584, 1.9467, 1.3116, 1.8810),
+    "sf": Window(0.7795, 1.5904, 0.8422, 1.5376),
     "fs": Window(1.1620, 1.9798, 1.2116, 1.9286),
 }
 

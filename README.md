@@ -28,15 +28,15 @@ The whole macro is hand-written SPICE at transistor level, and the sequencer is 
 
 Each column's two bitlines are precharged to VDDV while PREB is low, and the cells stay off because their common source line is footed. When PREB rises the addressed pair pulls its bitlines down for one cycle, and the footer opens again as SAE rises, so the split is frozen while the amplifier decides. A weak cell integrates its current on about 35 fF and never turns the loads on, so its gain at SAE is roughly gm·T/C. A strong cell turns on the diode-connected lvt loads, and their cross-coupled pair (0.7 of the diodes) keeps the differential impedance high while the diodes hold the common mode up. The StrongARM has a 4/0.5 um lvt input pair and runs from a local two-inverter copy of SAE, so its resets release as its tail fires whatever the slope of the shared SAE line.
 
-The column bench (benches/column.sp) reads one column with its sixteen cells at 400 MHz, first with -10 mV and then with +10 mV across the driven pair, whose average threshold is shifted from -160 to +160 mV in 40 mV steps (4 sigma of the pair average either way). Its figures, from signoff sim at each corner on the schematic without mismatch:
+The column bench (benches/column.sp) reads one column with its sixteen cells at 400 MHz, first with -10 mV and then with +10 mV across the driven pair, whose average threshold is shifted from -160 to +160 mV in 40 mV steps (4 sigma of the pair average either way). Its figures, from the CI run at each corner on the schematic without mismatch:
 
 | Corner | Common mode at SAE, every shift | Within 120 mV | Gain at SAE, 80 mV weak | 120 mV weak | Kick at the decision | Slowest decision |
 |---|---|---|---|---|---|---|
-| tt | 0.98 to 1.78 V | 1.03 to 1.73 V | 2.71 | 1.66 | 10.5 mV | 0.57 ns |
-| ss | 0.66 to 1.61 V | 0.72 to 1.57 V | 2.36 | 1.31 | 8.7 mV | 1.39 ns |
-| ff | 1.26 to 1.95 V | 1.31 to 1.88 V | 2.96 | 1.96 | 10.0 mV | 0.41 ns |
-| sf | 0.78 to 1.59 V | 0.84 to 1.54 V | 2.48 | 1.61 | 11.8 mV | 0.73 ns |
-| fs | 1.16 to 1.98 V | 1.21 to 1.93 V | 2.97 | 1.66 | 10.3 mV | 0.47 ns |
+| tt | 0.98 to 1.78 V | 1.03 to 1.73 V | 2.71 | 1.66 | 10.9 mV | 0.56 ns |
+| ss | 0.66 to 1.61 V | 0.72 to 1.57 V | 2.36 | 1.31 | 8.3 mV | 1.38 ns |
+| ff | 1.26 to 1.95 V | 1.31 to 1.88 V | 2.96 | 1.96 | 10.8 mV | 0.40 ns |
+| sf | 0.78 to 1.59 V | 0.84 to 1.54 V | 2.48 | 1.61 | 12.3 mV | 0.72 ns |
+| fs | 1.16 to 1.98 V | 1.21 to 1.93 V | 2.97 | 1.66 | 11.4 mV | 0.46 ns |
 
 The kick is the change of the split, at the moment the latch decides, against a twin column whose amplifier never fires. It is over its 5 mV budget, because the input pair's channels take charge from floating bitlines (design failures log, "Bitline kick above its budget"). The read judge holds every column's common mode at SAE to the first window and each read's mean to the second.
 
@@ -58,42 +58,46 @@ The kick is the change of the split, at the moment the latch decides, against a 
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, unless it says otherwise. The figures come from the CI run of 2026-12-20 on a clean clone (signoff, two mismatch samples where the row has them). No layout exists yet, so rows that the specification sets on the extracted array are measured on the schematic here.
+Every figure below comes from the schematic, with junction areas and estimated wire loads. The figures come from the CI run of 2026-12-21 on a clean clone of the reworked column (signoff, two mismatch samples where the row has them). No layout exists yet, so rows that the specification sets on the extracted array are measured on the schematic here.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| read_tt, wrong bits and rows at tt | 0 | 23 | tt, sample 2 | schematic | missed |
-| read, at every corner | 0 | 65 | fs, sample 1 | schematic | missed |
-| stable_flips, bits stable at tt that change at a corner | 0 | 0 | every corner | schematic | met |
-| stable_fraction at step 2 | at least 0.5 | 0.652 | tt, sample 2 | schematic | met |
-| sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.165 | sf, sample 1 | schematic | met |
-| access, address to code and mask | at most 25 ns | 19.65 ns | ss, sample 1 | schematic | met |
-| energy, both reads of a bit | at most 1 pJ | 1.004 pJ | tt, sample 1 | schematic | missed |
-| leakage in power-down, reference connected | at most 100 nA | 82.6 nA | ff, 85 C, 1.98 V | schematic | met |
+| read_tt, wrong bits and rows at tt | 0 | 0 | both tt samples | schematic | met |
+| read, at every corner | 0 | 22 | ss, sample 1 | schematic | missed (pending) |
+| stable_flips, bits stable at tt that change at a corner | 0 | 0 | every corner and sample | schematic | met |
+| stable_fraction at step 2 | at least 0.5 | 0.668 | tt, sample 2 | schematic | met |
+| sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.052 | fs, sample 1 | schematic | met |
+| access, address to code and mask | at most 25 ns | 19.62 ns | ss, sample 2 | schematic | met |
+| energy, both reads of a bit | at most 1 pJ | 0.993 pJ | tt, sample 1 | schematic | met |
+| leakage in power-down, reference connected | at most 100 nA | 65.1 nA | ff, 85 C, 1.98 V | schematic | met |
 | id_fail | at most 1e-6 | | | model | not built |
 | flip_agreement | at most 15 % | | | model | not built |
 | seq_bench, seq_reset | 0 | | | logic | not built |
 | flow_violations, flow slack | 0, at least 0 ns | | | logic | not built |
 | strong_cell (project row) | 0 | 0 | every corner | schematic | met |
-| strong_cell_time (project row) | at most 1.9 ns | 1.72 ns | ss | schematic | met |
-| access_stretch | at most 10 ns | 19.65 ns | ss, sample 1 | schematic | unmet, gates nothing |
-| energy_stretch | at most 0.4 pJ | 1.004 pJ | tt, sample 1 | schematic | unmet, gates nothing |
+| strong_cell_time (project row) | at most 1.9 ns | 0.96 ns | ss | schematic | met |
+| sa_offset_weak, driven cells 80 mV weak (project row) | at most 0.2 | 0.139 | ss, sample 1 | schematic | met |
+| sa_offset_strong, driven cells 80 mV strong (project row) | at most 0.2 | 0.048 | fs, sample 2 | schematic | met |
+| column_gain, 80 mV weak (project row) | at least 1.4 | 2.36 | ss | schematic | met |
+| column_kick (project row) | at most 5 mV | 12.3 mV | sf | schematic | missed (pending) |
+| column_decisions (project row) | 0 | 0 | every corner | schematic | met |
+| access_stretch | at most 10 ns | 19.62 ns | ss, sample 2 | schematic | unmet, gates nothing |
+| energy_stretch | at most 0.4 pJ | 0.993 pJ | tt, sample 1 | schematic | unmet, gates nothing |
 
-The read misses are wrong decisions of the sense amplifier. At a high bitline common mode (a weak cell) the StrongARM sometimes decides against a split of 50 to 130 mV, and the read bench counts every such decision beyond three sigmas of the amplifier's own offset (17.4 mV at the bitlines). The code and mask always agree with the latched decisions, no other row is ever raised, and the addressed row's GP - GN stays within 5 % of nominal. At ss and fs a few reads are also counted because their mean bitline drop is under half of a 0.4 V nominal that the judge takes from tt at every corner, which is a flaw of the judge rather than of the circuit. doc/failures.md records the three attempts so far. The energy is 0.4 % over, and the sequencer alone takes 0.42 pJ a bit of it.
+The read at tt and ff has no error in either sample, and no read at any corner has an output, row or common-mode error. At ss, sf and fs the StrongARM still decides against a clear split on a few weak cells (22 and 13 decisions at ss, 0 and 2 at sf, 1 and 5 at fs), always at a common mode within 0.25 V of VDD. The saved internal nodes show the cause, and the failures log records it with the fix to try next. The read judge excludes decisions within three sigmas of the amplifier's own offset (10.2 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv), which left 30 to 52 decisions of 512 out per read in the CI run.
 
-The stability row rests on one seed drawing the same cell thresholds at every corner. doc/mismatch_seed.md records a run that shows it, and every stability run checks it again.
+The stability row rests on one seed drawing the same cell thresholds at every corner. The record "One seed, one die" in doc/ shows it, and every stability run checks it again. The offset deck, run once under plain ngspice, drew other thresholds than under signoff, whose start-up file sets ngspice's HSPICE compatibility mode. So `make demo` with seed 1 need not read the same die as signoff's sample 1.
 
-CPU time of one run on one thread, against the plan's budget:
+Time of one run on one thread, as the CI run took it with eight runs at a time on eight cores:
 
-| Bench | CPU per run | Budget | Run |
-|---|---|---|---|
-| read | 17 to 18 min | 5 min | standalone read at tt, seeds 1 and 2 |
-| stability | about 8 min (two passes) | 4 min | standalone stability at ss, seed 3 |
-| offset | about 45 s | 2 min | signoff sim at tt |
-| leakage | 4.5 min | 1 min | standalone leakage at ff |
-| strong | about 10 s | | standalone strong at each corner |
-
-The read bench spends about two minutes reading in the models of 3,400 transistors, half of them the sequencer's standard cells, and its transient takes about 0.2 s a time step.
+| Bench | Time per run | Budget |
+|---|---|---|
+| read | 17.5 min (tt, ff, sf) to 22.5 min (ss, fs) | 10 min |
+| stability | about 8 min (two passes) | 4 min |
+| offset | about 3 min (three searches) | 2 min |
+| leakage | 1.3 min | 2 min |
+| column | about 35 s | |
+| strong | about 2 s | |
 
 ## Running it
 
@@ -105,7 +109,7 @@ The tests of the project's own measurement code:
 
     make test
 
-which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run on a clean clone took 43 minutes on 8 cores (203 CPU minutes), against an aim of 30, because one whole-macro read takes 17 to 18 CPU minutes and the rows and the planted fault need sixteen of them. It signs off six runs at a time, since a read holds 3 GB.
+which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run on a clean clone took 52 minutes on 8 cores, against an aim of 30, because one whole-macro read takes 17.5 to 22.5 minutes and the rows and the planted fault need twelve of them. It signs off eight runs at a time, since a read holds 2.4 GB.
 
 ## Sign-off
 
@@ -117,10 +121,8 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 
 | Key | Reason |
 |---|---|
-| pipit_tag:spec:read_tt | 6 and 23 decisions against the bitline split at tt (CI run, schematic), with splits up to 130 mV, mostly on weak cells at a high bitline common mode; three attempts in doc/failures.md |
-| pipit_tag:spec:read | wrong decisions at every corner in the CI run (6 to 23 a read at tt, 7 to 11 at sf, 12 to 24 at ss, 32 to 36 at ff, 36 to 65 at fs) and one undecided read at ss. Up to 6 reads a pass at ss and fs are also counted because their mean bitline drop (0.16 to 0.20 V) is under half of the 0.4 V nominal, which the read judge takes from tt at every corner |
-| pipit_tag:spec:energy | 1.004 pJ a bit at tt (CI run, schematic); the sequencer alone is 0.42 pJ a bit against its 0.25 budget |
-| pipit_tag:faults:pol_stuck_plus | read_tt already fails on the clean design, so holding POL at + has no passing row to break |
+| pipit_tag:spec:read | decisions against the bitline split at ss (22 and 13), sf (0 and 2) and fs (1 and 5) in the CI run of the reworked column (schematic), none at tt and ff. Each is against a split of 31 to 166 mV at a common mode within 0.1 to 0.25 V of VDD. The saved nodes at ss show the latch NMOS drawing their channel charge from the opposite output while X falls fast, before they conduct; design failures log, section on the cold and skewed corners |
+| pipit_tag:spec:column_kick | 8.3 to 12.3 mV over the corners in the CI run (column bench, schematic) against 5 mV: the input pair's channels take charge from floating bitlines as it turns on, and a tail biased from the replicas did not cut it |
 | pipit_tag:spec:id_fail | the Python model of the screen is not built yet. It must draw both thresholds of each cell, scale the column offset and noise by the gain at their mean, and carry the strong-pair term of the strong_cell bench |
 | pipit_tag:spec:flip_agreement | the flip bench and the model it compares are not built yet |
 | pipit_tag:spec:seq_bench | the self-checking sequencer bench around the model is not built yet |
@@ -139,6 +141,7 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 | fault_model_circuit | the planted circuit fault that moves a model figure comes with the model |
 | energy_groups | the read bench prints the total read energy only; its split by supply group is not built |
 | slow_clock_read | one read at 10 MHz at ss, outside CI, has not been run |
+| crossings | the shortest bench of each block has not been run at the crossings of the ranges (slow and cold at low supply, fast and hot at low supply, passives against transistors) |
 
 ## Other tools and packages
 
