@@ -54,17 +54,17 @@ None is kept. The static offset at a high common mode (19 to 26 mV at the bitlin
 ### What the internal nodes showed
 The read was repeated at tt on mismatch sample 2 (signoff sim of the read bench, schematic, first-cut column) with X1, X2, OUT1, OUT2, SET, RESET, TAIL and SAE saved on columns 6 and 11, and then once more by hand with the same deck saving them on all sixteen columns. That run counted 19 decisions against the split. Its splits differ from the ones noted from the CI run, and in it word 15, column 11 and word 11, column 6 both read correctly:
 
-| Word, column, read | Split at the clock edge | Split as SAE crossed 50 % | Internal nodes | Decision |
+| Word, column, read | Split at the clock edge | Split as SAE crossed 50 %, read between samples 0.1 ns apart | Internal nodes | Decision |
 |---|---|---|---|---|
-| 15, 11, + | +203 mV | +212 mV | X1 leads X2, OUT1 falls, SET rises | 1, right |
-| 15, 11, - | -84 mV | -80 mV | X2 leads, OUT2 falls, RESET rises | 0, right |
-| 11, 6, + | +267 mV | +250 mV | X1 leads, OUT1 falls | 1, right |
+| 15, 11, + | +203 mV | +216 mV | X1 leads X2, OUT1 falls, SET rises | 1, right |
+| 15, 11, - | -84 mV | -84 mV | X2 leads, OUT2 falls, RESET rises | 0, right |
+| 11, 6, + | +267 mV | +263 mV | X1 leads, OUT1 falls | 1, right |
 | 11, 6, - | +60 mV | +63 mV | X1 leads, OUT1 falls | 1, right |
 
-SAE crossed 50 % at the columns 0.47 ns after the clock edge and took about 0.2 ns from 10 to 90 %. Eighteen of the nineteen wrong decisions sat at a common mode of 1.23 to 1.67 V with splits of 54 to 127 mV, and the same split was seen at the clock edge and at SAE. The nodes of word 9, column 13 (+127 mV at 1.58 V) show how they went wrong. The input pair did its job, since X1 fell ahead of X2 and was 450 mV below it 0.5 ns after the edge. But SAE was still only at 1.1 V then, so the reset devices held OUT1 and OUT2 up while the latch NMOS were already driven hard from X1 and X2. OUT2 slipped first, by 29 mV, and the latch regenerated from that and reset the bit. At a high common mode the input pair empties X1 and X2 before the slow SAE edge has released the outputs, so the decision falls to the reset and latch devices instead of the bitlines. Only one wrong decision (word 6, column 0, -96 mV at the edge and -37 mV at SAE, 1.10 V) was the clamp effect of the design review's R12.
+SAE crossed 50 % at the columns 0.47 ns after the clock edge and took about 0.2 ns from 10 to 90 %. Eighteen of the nineteen wrong decisions sat at a common mode of 1.23 to 1.67 V with splits of 54 to 127 mV, and the same split was seen at the clock edge and at SAE. The nodes of word 9, column 13 (+127 mV at 1.58 V) show how they went wrong. The input pair did its job, since X1 fell ahead of X2 and was 450 mV below it 0.5 ns after the edge. But SAE was still only at 1.1 V then, so the reset devices held OUT1 and OUT2 up while X1 and X2 fell. OUT2, the gate of the latch NMOS whose source X1 fell faster, slipped first by 29 mV as that device's channel formed, and the latch regenerated from that and reset the bit. At a high common mode the input pair empties X1 and X2 before the slow SAE edge has released the outputs, so the decision falls to the reset and latch devices instead of the bitlines. Only one wrong decision (word 6, column 0, -96 mV at the edge and -37 mV at SAE, 1.10 V) was the clamp effect of the design review's R12.
 
 ### Fix
-The column was rebuilt as the README's section "The column" describes. The StrongARM now has a local two-inverter clock, so its resets release and its tail fires within about 40 ps of each other whatever the SAE line's slope, and its latch NMOS are 2/0.3 um, which cuts the mismatch that sets the offset once the input pair leaves saturation. In the first read of the new column without the local clock (signoff sim, tt, two samples, judged at the clock edge) 18 and 2 decisions still went against splits of 52 to 146 mV at 1.43 to 1.64 V. With the local clock the same read counted none, and the largest split that any decision went against was 11 mV in sample 1 and 8.5 mV in sample 2, taken where SAE crosses 50 %.
+The column was rebuilt as the README's section "The column" describes. The StrongARM now has a local two-inverter clock whose edge takes 55 ps at tt whatever the SAE line's slope, so its resets release as its tail fires, and its latch NMOS are 2/0.3 um, which cuts the mismatch that sets the offset once the input pair leaves saturation. At ss the edge is about 0.1 ns and the same pull still wins on a few weak cells (see the section on the cold and skewed corners). In the first read of the new column without the local clock (signoff sim, tt, two samples, judged at the clock edge) 18 and 2 decisions still went against splits of 52 to 146 mV at 1.43 to 1.64 V. With the local clock the same read counted none, and the largest split that any decision went against was 11 mV in sample 1 and 8.5 mV in sample 2, taken where SAE crosses 50 %.
 
 ## Column rework: offset at a high common mode
 With precharge to VDDV a weak cell's bitlines sit within 50 to 200 mV of VDDV as SAE fires, so the StrongARM must hold its offset up to the rail. A bench of the amplifier alone (24 mismatch samples, each input driven through 40 kOhm and 30 fF, a bisection for each flip point, not kept in the project) showed where its offset comes from. With a 2/0.5 um lvt input pair and 1/0.15 um latch devices the offset sigma at tt was 9.6 mV at a 0.8 V common mode and 25 mV at 1.53 V, because above about VDD - 0.4 V the input pair leaves saturation before the latch NMOS turn on, and their mismatch decides. Three changes were tried:
