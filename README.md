@@ -109,7 +109,7 @@ The tests of the project's own measurement code:
 
     make test
 
-which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run on a clean clone took 52 minutes on 8 cores, against an aim of 30, because one whole-macro read takes 17.5 to 22.5 minutes and the rows and the planted fault need twelve of them. It signs off eight runs at a time, since a read holds 2.4 GB.
+which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last two runs on clean clones took 52 and 46 minutes on 8 cores, against an aim of 30, because one whole-macro read takes 17.5 to 22.5 minutes and the rows and the planted fault need twelve of them. It signs off eight runs at a time, since a read holds 2.4 GB.
 
 ## Sign-off
 
