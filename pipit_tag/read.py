@@ -159,9 +159,9 @@ def judge(waves, vdd, window, words=WORDS):
                     counts.decisions += 1
             counts.modes += modes
             counts.bias += not window.mean_low <= numpy.mean(modes) <= window.mean_high
-            counts.bias += row_fault(waves, word, fire, sign)
-            counts.rows += sum(max(waves.at(f"v(xdut.gp{row})", fire), waves.at(f"v(xdut.gn{row})", fire)) > RAISED_ROW
-                               for row in range(WORDS) if row != word)
+            fault, raised = row_checks(waves, word, fire, sign)
+            counts.bias += fault
+            counts.rows += raised
         code, mask = expected_outputs(*reads)
         settled = output_time(word)
         for column in range(COLUMNS):
@@ -207,6 +207,25 @@ def row_fault(waves, word, fire, sign):
     nominal = sign * (waves.at("v(xdut.xbias.t6)", fire) - waves.at("v(xdut.xbias.t2)", fire))
     split = waves.at(f"v(xdut.gp{word})", fire) - waves.at(f"v(xdut.gn{word})", fire)
     return int(abs(split - nominal) > ROW_TOLERANCE * abs(nominal))
+
+
+def row_checks(waves, word, fire, sign):
+    """The addressed row's gate-split fault, and how many other rows are raised, at one sense edge."""
+    raised = sum(max(waves.at(f"v(xdut.gp{row})", fire), waves.at(f"v(xdut.gn{row})", fire)) > RAISED_ROW
+                 for row in range(WORDS) if row != word)
+    return row_fault(waves, word, fire, sign), raised
+
+
+def polarity(waves, vdd, words):
+    """Row errors over the first words' two reads, and the mean gate split in volts with its sign as read."""
+    errors, splits = 0, []
+    for word in range(words):
+        for sense_edge, sign in ((3, 1), (6, -1)):
+            fire = sense_time(waves, word, sense_edge, vdd)
+            fault, raised = row_checks(waves, word, fire, sign)
+            errors += fault + raised
+            splits.append(sign * (waves.at(f"v(xdut.gp{word})", fire) - waves.at(f"v(xdut.gn{word})", fire)))
+    return errors, float(numpy.mean(splits))
 
 
 def first_rise(waves, name, threshold, start, stop):

@@ -356,3 +356,41 @@ def test_demo_prints_words_and_counts(monkeypatch, capsys, tmp_path):
     lines = capsys.readouterr().out.splitlines()
     assert sum(line.startswith("word ") for line in lines) == 16
     assert "errors = 0" in lines and f"window_low_v = {read.corner_window('tt').low:.4f}" in lines
+
+
+def test_polarity_of_a_healthy_pair_of_words():
+    errors, split = read.polarity(synthetic(), VDD, 2)
+    # 2 x 19 mV each way, read with the polarity's own sign
+    assert errors == 0 and split == pytest.approx(0.038)
+
+
+def test_polarity_stuck_counts_each_minus_read_of_the_words_asked():
+    waves = synthetic()
+    for row in range(16):
+        waves.signals[f"v(xdut.gp{row})"] = numpy.where(waves.signals[f"v(xdut.gp{row})"] > 0, 0.819, 0.0)
+        waves.signals[f"v(xdut.gn{row})"] = numpy.where(waves.signals[f"v(xdut.gn{row})"] > 0, 0.781, 0.0)
+    errors, split = read.polarity(waves, VDD, 2)
+    # the two minus reads see +38 mV where -38 mV is due, so the mean of the four signed splits is zero
+    assert errors == 2 and split == pytest.approx(0.0, abs=1e-9)
+
+
+def test_polarity_half_split_fails_and_a_raised_row_counts():
+    waves = synthetic()
+    waves.signals["v(xdut.gp1)"] = numpy.where(waves.signals["v(xdut.gp1)"] > 0, 0.80 + 0.5 * (waves.signals["v(xdut.gp1)"] - 0.80), 0.0)
+    waves.signals["v(xdut.gn9)"] = waves.signals["v(xdut.gn9)"] + 0.3 * (TIME < read.edge(1, 0))
+    errors, _ = read.polarity(waves, VDD, 2)
+    # word 1: both reads lose half of GP's part; word 0: row 9 raised at both reads
+    assert errors == 4
+
+
+def test_polarity_needs_sae():
+    waves = synthetic()
+    waves.signals["v(xdut.sae)"][:] = 0.0
+    with pytest.raises(ValueError):
+        read.polarity(waves, VDD, 1)
+
+
+def test_polarity_deck_timing_matches():
+    deck = (ROOT / "benches/polarity.sp").read_text()
+    assert f"pulse(0 {{vdd}} {read.FIRST_EDGE * 1e9:g}n 80p 80p 1.17n {read.PERIOD * 1e9:g}n)" in deck
+    assert f"pulse(0 {{vdd}} {(read.address_change(1)) * 1e9:g}n" in deck
