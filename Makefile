@@ -29,3 +29,20 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# pt_core layout: Magic with the kit's device generators
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/pt_core.gds
+
+build/layout/pt_core.gds: layout/pt_core.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pt_core.tcl > build/layout/magic.log 2>&1 </dev/null
+	test -s $@
+
+layout-png: build/layout/pt_core.gds layout/pt_core_png.py
+	$(PYTHON_EXE) layout/pt_core_png.py build/layout/pt_core.gds doc/pt_core_layout.png

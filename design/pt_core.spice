@@ -1,4 +1,5 @@
 * pt_core: 16 x 16 cell array with a dummy ring, and sixteen columns below it
+* Wire loads come from the extracted layout (layout/pt_core.tcl).
 
 .include pt_cell.spice
 .include pt_column.spice
@@ -23,9 +24,6 @@ XC13 BL13P BL13N GP GN CS13 VSS pt_cell
 XC14 BL14P BL14N GP GN CS14 VSS pt_cell
 XC15 BL15P BL15N GP GN CS15 VSS pt_cell
 XDR VSS VSS VSS VSS VSS VSS pt_cell
-* estimated wire loads, 45 um of row line
-CWP GP VSS 10f
-CWN GN VSS 10f
 .ends pt_row
 
 .subckt pt_core GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 PREB SAE SA0 SA1 SA2 SA3 SA4 SA5 SA6 SA7 SA8 SA9 SA10 SA11 SA12 SA13 SA14 SA15 VDDV VDD VSS
@@ -68,55 +66,4 @@ XCOL13 BL13P BL13N CS13 PREB SAE SA13 VDDV VDD VSS pt_column
 XCOL14 BL14P BL14N CS14 PREB SAE SA14 VDDV VDD VSS pt_column
 XCOL15 BL15P BL15N CS15 PREB SAE SA15 VDDV VDD VSS pt_column
 
-* estimated wire loads, 50 um of bitline and source line, 90 um of clock line
-CW0P BL0P VSS 10f
-CW0N BL0N VSS 10f
-CW1P BL1P VSS 10f
-CW1N BL1N VSS 10f
-CW2P BL2P VSS 10f
-CW2N BL2N VSS 10f
-CW3P BL3P VSS 10f
-CW3N BL3N VSS 10f
-CW4P BL4P VSS 10f
-CW4N BL4N VSS 10f
-CW5P BL5P VSS 10f
-CW5N BL5N VSS 10f
-CW6P BL6P VSS 10f
-CW6N BL6N VSS 10f
-CW7P BL7P VSS 10f
-CW7N BL7N VSS 10f
-CW8P BL8P VSS 10f
-CW8N BL8N VSS 10f
-CW9P BL9P VSS 10f
-CW9N BL9N VSS 10f
-CW10P BL10P VSS 10f
-CW10N BL10N VSS 10f
-CW11P BL11P VSS 10f
-CW11N BL11N VSS 10f
-CW12P BL12P VSS 10f
-CW12N BL12N VSS 10f
-CW13P BL13P VSS 10f
-CW13N BL13N VSS 10f
-CW14P BL14P VSS 10f
-CW14N BL14N VSS 10f
-CW15P BL15P VSS 10f
-CW15N BL15N VSS 10f
-CW0S CS0 VSS 10f
-CW1S CS1 VSS 10f
-CW2S CS2 VSS 10f
-CW3S CS3 VSS 10f
-CW4S CS4 VSS 10f
-CW5S CS5 VSS 10f
-CW6S CS6 VSS 10f
-CW7S CS7 VSS 10f
-CW8S CS8 VSS 10f
-CW9S CS9 VSS 10f
-CW10S CS10 VSS 10f
-CW11S CS11 VSS 10f
-CW12S CS12 VSS 10f
-CW13S CS13 VSS 10f
-CW14S CS14 VSS 10f
-CW15S CS15 VSS 10f
-CWPREB PREB VSS 20f
-CWSAE SAE VSS 20f
 .ends pt_core
