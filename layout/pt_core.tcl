@@ -217,6 +217,9 @@ proc tap_strip {diffusion contact y width {inset 0}} {
 # Each row: device type, tap net, devices as {label model size west gate east},
 # gate tracks from the bottom, source and drain tracks from the bottom. Starred nets
 # run the whole width of the tile and join the neighbouring columns.
+# Track and spine order keeps the pairs mirrored: OUT1 and OUT2, X1 and X2, and the
+# bitlines see the same neighbours, because a clock or an output next to only one of
+# them showed up as a 30 to 40 mV offset in the extracted core.
 set p8 sky130_fd_pr__pfet_01v8
 set pl sky130_fd_pr__pfet_01v8_lvt
 set n8 sky130_fd_pr__nfet_01v8
@@ -224,39 +227,38 @@ set nl sky130_fd_pr__nfet_01v8_lvt
 
 set rows [list \
     [list sense_nmos n VSS [list \
-        [list XI1N $n8 logic_n SET OUT1 VSS] \
-        [list XI2N $n8 logic_n VSS OUT2 RESET] \
         [list XS1N $n8 logic_n HOLD RESET VSS] \
         [list XS2N $n8 logic_n VSS HOLDB HOLD] \
-        [list XR1N $n8 logic_n HOLDB SET VSS] \
-        [list XR2N $n8 logic_n VSS HOLD HOLDB] \
+        [list XI1N $n8 logic_n SET OUT1 VSS] \
         [list XB1N $n8 logic_n HOLDI HOLD VSS] \
-        [list XB2N $n8 buffer_n VSS HOLDI SA_OUT]] \
-        {OUT1 OUT2 SET RESET HOLD HOLDB HOLDI} \
+        [list XB2N $n8 buffer_n VSS HOLDI SA_OUT] \
+        [list XI2N $n8 logic_n VSS OUT2 RESET] \
+        [list XR1N $n8 logic_n VSS SET HOLDB] \
+        [list XR2N $n8 logic_n HOLDB HOLD VSS]] \
+        {SET OUT1 OUT2 RESET HOLD HOLDB HOLDI} \
         {*VSS SET RESET HOLD HOLDB HOLDI SA_OUT}] \
     [list latch_pmos p VDD [list \
+        [list XS1P $p8 logic_p VDDV RESET S1] \
+        [list XS2P $p8 logic_p S1 HOLDB HOLD] \
         [list XSBP $p8 clock_inv VDDV SAE SAEB] \
         [list XSLP $p8 clock_p VDDV SAEB CLK] \
+        [list XI1P $p8 logic_p SET OUT1 VDDV] \
         [list XRX1 $p8 reset X1 CLK VDDV] \
         [list XRO1 $p8 reset OUT1 CLK VDDV] \
         [list XLP1 $p8 latch_p VDDV OUT2 OUT1] \
         [list XLP2 $p8 latch_p OUT2 OUT1 VDDV] \
         [list XRO2 $p8 reset VDDV CLK OUT2] \
         [list XRX2 $p8 reset VDDV CLK X2] \
-        [list XI1P $p8 logic_p SET OUT1 VDDV] \
         [list XI2P $p8 logic_p VDDV OUT2 RESET] \
-        [list XS1P $p8 logic_p VDDV RESET S1] \
-        [list XS2P $p8 logic_p S1 HOLDB HOLD] \
         [list XR1P $p8 logic_p VDDV SET R1] \
         [list XR2P $p8 logic_p R1 HOLD HOLDB] \
         [list XB1P $p8 logic_p VDDV HOLD HOLDI] \
         [list XB2P $p8 buffer_p SA_OUT HOLDI VDDV]] \
-        {*SAE SAEB CLK OUT1 OUT2 RESET SET HOLDB HOLD HOLDI} \
-        {*VDD *VDDV SAEB CLK X1 OUT1 OUT2 X2 SET RESET S1 HOLD R1 HOLDB HOLDI SA_OUT}] \
+        {*SAE SAEB CLK SET OUT1 OUT2 RESET HOLDB HOLD HOLDI} \
+        {*VDD *VDDV SAEB CLK SET X1 OUT1 OUT2 X2 RESET S1 HOLD R1 HOLDB HOLDI SA_OUT}] \
     [list input_nmos n VSS [list \
         [list XSBN $n8 clock_inv VSS SAE SAEB] \
         [list XFS $n8 foot_switch VSS SAEB FOOT] \
-        [list XFP $n8 footer FOOT PREB CS] \
         [list XLN1 $n8 latch_n OUT1 OUT2 X1] \
         [list XINP $nl input X1 BLN TAIL] \
         [list XINN $nl input X2 BLP TAIL] \
@@ -264,9 +266,10 @@ set rows [list \
         [list XINN $nl input TAIL BLP X2] \
         [list XINP $nl input TAIL BLN X1] \
         [list XLN2 $n8 latch_n X2 OUT1 OUT2] \
+        [list XFP $n8 footer FOOT PREB CS] \
         [list XSLN $n8 clock_inv CLK SAEB VSS]] \
-        {*SAE *PREB SAEB CLK OUT2 OUT1 BLN BLP} \
-        {*VSS FOOT CS OUT1 X1 TAIL X2 OUT2 SAEB CLK}] \
+        {*SAE SAEB CLK *PREB OUT1 BLN BLP OUT2} \
+        {CS FOOT CLK SAEB *VSS X1 OUT1 TAIL OUT2 X2}] \
     [list load_pmos p VDD [list \
         [list XPP $p8 precharge VDDV PREB BLP] \
         [list XDP $pl load VDDV BLP BLP] \
@@ -279,13 +282,14 @@ set rows [list \
         [list XDN $pl load BLN BLN VDDV] \
         [list XDP $pl load BLP BLP VDDV] \
         [list XPN $p8 precharge BLN PREB VDDV]] \
-        {*PREB BLP BLN} \
-        {BLP BLN *VDDV *VDD *VSS}] \
+        {BLP *VDDV *PREB *VDD BLN} \
+        {*VDD BLP *VDDV BLN *VSS}] \
 ]
 
-# spines: the bitlines and source line on the axis, the rest from the tile's sides inward
-set spines_left {VSS VDD VDDV PREB SAE SAEB CLK X1 X2 SA_OUT}
-set spines_right {OUT1 OUT2 SET RESET HOLD HOLDB HOLDI}
+# Spines of the mirrored pairs sit at mirrored offsets from the axis, the rest near the tile's sides.
+set spines_axis [list BLP -$bitline CS 0 BLN $bitline X1 -2.0 X2 2.0 OUT1 -2.8 OUT2 2.8 SET -3.6 RESET 3.6 HOLD -4.4 HOLDB 4.4]
+set spines_left {VSS VDD VDDV PREB SAE}
+set spines_right {SAEB CLK SA_OUT HOLDI}
 
 proc row_width {devices} {
     global size gap
@@ -300,16 +304,16 @@ proc row_width {devices} {
 }
 
 proc column {cell width} {
-    global rows pitch track stub spine bitline spines_left spines_right
+    global rows pitch track stub spine spines_axis spines_left spines_right spine_x
     set axis [expr {$width / 2.0}]
-    set spine_x(BLP) [expr {$axis - $bitline}]
-    set spine_x(CS) $axis
-    set spine_x(BLN) [expr {$axis + $bitline}]
-    foreach net $spines_left index [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {[llength $spines_left] - 1}]] {
-        set spine_x($net) [expr {1.0 + 0.8 * $index}]
+    foreach {net offset} $spines_axis {
+        set spine_x($net) [expr {$axis + $offset}]
     }
-    foreach net $spines_right index [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {[llength $spines_right] - 1}]] {
-        set spine_x($net) [expr {$width - 1.0 - 0.8 * $index}]
+    foreach net $spines_left {
+        set spine_x($net) [expr {1.0 + 0.8 * [lsearch $spines_left $net]}]
+    }
+    foreach net $spines_right {
+        set spine_x($net) [expr {$width - 1.0 - 0.8 * [lsearch $spines_right $net]}]
     }
 
     set y 0
@@ -340,7 +344,7 @@ proc column {cell width} {
         foreach net $upper index [lsearch -all $upper *] {
             set track_y($row_name,upper,[string trimleft $net *]) [expr {$upper_y + 0.3 + $index * $pitch}]
         }
-        set top [expr {$upper_y + [llength $upper] * $pitch + 0.1}]
+        set top [expr {$upper_y + [llength $upper] * $pitch + 0.8}]
 
         # devices, centred in the tile
         load $cell
@@ -477,7 +481,7 @@ foreach net {PREB SAE VDDV VDD VSS} {
     port_label $net [expr {$width + 0.2}] $column_track($net)
 }
 for {set index 0} {$index < 16} {incr index} {
-    port_label SA$index [expr {($index + 1) * $width + 1.0 + 0.8 * [lsearch $spines_left SA_OUT]}] $column_track(SA_OUT)
+    port_label SA$index [expr {($index + 1) * $width + $spine_x(SA_OUT)}] $column_track(SA_OUT)
 }
 
 select top cell

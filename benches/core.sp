@@ -1,0 +1,105 @@
+* pipit-tag core alone: four words at the second step, each read with +dVR and -dVR
+.include ../design/pt_core.spice
+
+* supplies
+VVDD vdd 0 pwl(0 0 1n {vdd})
+VVDDV vddv 0 pwl(0 0 1n {vdd})
+
+* row levels of pt_bias at step 2, from its block bench at tt (benches/blocks/pt_bias.sp,
+* VGP and VGN on the selected row 10 ns after select and after the polarity change)
+.param gp_plus=0.8137 gn_plus=0.7761 gp_minus=0.7785 gn_minus=0.8162
+
+* rows through 200 Ohm, 80 ps edges: each word's row is raised for its two reads, the others held at VSS
+VGP0 gp0i 0 pwl(0n 0 5n 0 5.08n {gp_plus} 15n {gp_plus} 15.08n {gp_minus} 22.5n {gp_minus} 22.58n 0)
+RGP0 gp0i gp0 200
+VGN0 gn0i 0 pwl(0n 0 5n 0 5.08n {gn_plus} 15n {gn_plus} 15.08n {gn_minus} 22.5n {gn_minus} 22.58n 0)
+RGN0 gn0i gn0 200
+RGP1 gp1 0 200
+RGN1 gn1 0 200
+RGP2 gp2 0 200
+RGN2 gn2 0 200
+RGP3 gp3 0 200
+RGN3 gn3 0 200
+RGP4 gp4 0 200
+RGN4 gn4 0 200
+VGP5 gp5i 0 pwl(0n 0 25n 0 25.08n {gp_plus} 35n {gp_plus} 35.08n {gp_minus} 42.5n {gp_minus} 42.58n 0)
+RGP5 gp5i gp5 200
+VGN5 gn5i 0 pwl(0n 0 25n 0 25.08n {gn_plus} 35n {gn_plus} 35.08n {gn_minus} 42.5n {gn_minus} 42.58n 0)
+RGN5 gn5i gn5 200
+RGP6 gp6 0 200
+RGN6 gn6 0 200
+RGP7 gp7 0 200
+RGN7 gn7 0 200
+RGP8 gp8 0 200
+RGN8 gn8 0 200
+RGP9 gp9 0 200
+RGN9 gn9 0 200
+VGP10 gp10i 0 pwl(0n 0 45n 0 45.08n {gp_plus} 55n {gp_plus} 55.08n {gp_minus} 62.5n {gp_minus} 62.58n 0)
+RGP10 gp10i gp10 200
+VGN10 gn10i 0 pwl(0n 0 45n 0 45.08n {gn_plus} 55n {gn_plus} 55.08n {gn_minus} 62.5n {gn_minus} 62.58n 0)
+RGN10 gn10i gn10 200
+RGP11 gp11 0 200
+RGN11 gn11 0 200
+RGP12 gp12 0 200
+RGN12 gn12 0 200
+RGP13 gp13 0 200
+RGN13 gn13 0 200
+RGP14 gp14 0 200
+RGN14 gn14 0 200
+VGP15 gp15i 0 pwl(0n 0 65n 0 65.08n {gp_plus} 75n {gp_plus} 75.08n {gp_minus} 82.5n {gp_minus} 82.58n 0)
+RGP15 gp15i gp15 200
+VGN15 gn15i 0 pwl(0n 0 65n 0 65.08n {gn_plus} 75n {gn_plus} 75.08n {gn_minus} 82.5n {gn_minus} 82.58n 0)
+RGN15 gn15i gn15 200
+
+* precharge low and sense high for each read, 80 ps edges through 200 Ohm
+VPREB prebi 0 pwl(0n 0 1n {vdd} 7.5n {vdd} 7.58n 0 10n 0 10.08n {vdd} 15n {vdd} 15.08n 0 17.5n 0 17.58n {vdd} 27.5n {vdd} 27.58n 0 30n 0 30.08n {vdd} 35n {vdd} 35.08n 0 37.5n 0 37.58n {vdd} 47.5n {vdd} 47.58n 0 50n 0 50.08n {vdd} 55n {vdd} 55.08n 0 57.5n 0 57.58n {vdd} 67.5n {vdd} 67.58n 0 70n 0 70.08n {vdd} 75n {vdd} 75.08n 0 77.5n 0 77.58n {vdd})
+RPREB prebi preb 200
+VSAE saei 0 pwl(0n 0 12.5n 0 12.58n {vdd} 15n {vdd} 15.08n 0 20n 0 20.08n {vdd} 22.5n {vdd} 22.58n 0 32.5n 0 32.58n {vdd} 35n {vdd} 35.08n 0 40n 0 40.08n {vdd} 42.5n {vdd} 42.58n 0 52.5n 0 52.58n {vdd} 55n {vdd} 55.08n 0 60n 0 60.08n {vdd} 62.5n {vdd} 62.58n 0 72.5n 0 72.58n {vdd} 75n {vdd} 75.08n 0 80n 0 80.08n {vdd} 82.5n {vdd} 82.58n 0)
+RSAE saei sae 200
+
+XCORE gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15
++ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15
++ preb sae sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15
++ vddv vdd 0 pt_core
+
+* next-stage loads
+CLSA0 sa0 0 5f
+CLSA1 sa1 0 5f
+CLSA2 sa2 0 5f
+CLSA3 sa3 0 5f
+CLSA4 sa4 0 5f
+CLSA5 sa5 0 5f
+CLSA6 sa6 0 5f
+CLSA7 sa7 0 5f
+CLSA8 sa8 0 5f
+CLSA9 sa9 0 5f
+CLSA10 sa10 0 5f
+CLSA11 sa11 0 5f
+CLSA12 sa12 0 5f
+CLSA13 sa13 0 5f
+CLSA14 sa14 0 5f
+CLSA15 sa15 0 5f
+
+.control
+* every vector the judge reads
+set vecs = ( v(sae) v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11)
++ v(sa12) v(sa13) v(sa14) v(sa15) v(xcore.bl0p) v(xcore.bl0n) v(xcore.bl1p) v(xcore.bl1n) v(xcore.bl2p)
++ v(xcore.bl2n) v(xcore.bl3p) v(xcore.bl3n) v(xcore.bl4p) v(xcore.bl4n) v(xcore.bl5p) v(xcore.bl5n)
++ v(xcore.bl6p) v(xcore.bl6n) v(xcore.bl7p) v(xcore.bl7n) v(xcore.bl8p) v(xcore.bl8n) v(xcore.bl9p)
++ v(xcore.bl9n) v(xcore.bl10p) v(xcore.bl10n) v(xcore.bl11p) v(xcore.bl11n) v(xcore.bl12p) v(xcore.bl12n)
++ v(xcore.bl13p) v(xcore.bl13n) v(xcore.bl14p) v(xcore.bl14n) v(xcore.bl15p) v(xcore.bl15n) v(xcore.xcol0.out1)
++ v(xcore.xcol0.out2) v(xcore.xcol1.out1) v(xcore.xcol1.out2) v(xcore.xcol2.out1) v(xcore.xcol2.out2)
++ v(xcore.xcol3.out1) v(xcore.xcol3.out2) v(xcore.xcol4.out1) v(xcore.xcol4.out2) v(xcore.xcol5.out1)
++ v(xcore.xcol5.out2) v(xcore.xcol6.out1) v(xcore.xcol6.out2) v(xcore.xcol7.out1) v(xcore.xcol7.out2)
++ v(xcore.xcol8.out1) v(xcore.xcol8.out2) v(xcore.xcol9.out1) v(xcore.xcol9.out2) v(xcore.xcol10.out1)
++ v(xcore.xcol10.out2) v(xcore.xcol11.out1) v(xcore.xcol11.out2) v(xcore.xcol12.out1) v(xcore.xcol12.out2)
++ v(xcore.xcol13.out1) v(xcore.xcol13.out2) v(xcore.xcol14.out1) v(xcore.xcol14.out2) v(xcore.xcol15.out1)
++ v(xcore.xcol15.out2) )
+save $vecs
+tran 10p 85n 0 100p uic
+linearize $vecs
+set wr_singlescale
+set wr_vecnames
+wrdata core.data $vecs
+.endc
+.end
