@@ -214,12 +214,19 @@ proc tap_strip {diffusion contact y width {inset 0}} {
 
 # ---------------------------------------------------------------- column
 
-# Each row: device type, tap net, devices as {label model size west gate east},
+# Each row: device type, tap net, devices as {label model size west gate east} (label - leaves
+# that device's room empty),
 # gate tracks from the bottom, source and drain tracks from the bottom. Starred nets
 # run the whole width of the tile and join the neighbouring columns.
 # Track and spine order keeps the pairs mirrored: OUT1 and OUT2, X1 and X2, and the
 # bitlines see the same neighbours, because a clock or an output next to only one of
-# them showed up as a 30 to 40 mV offset in the extracted core.
+# them showed up as a 30 to 40 mV offset in the extracted core. The set-reset latch and
+# its buffer have a PMOS row of their own above their NMOS, device over device, since
+# the latch nets routed across the whole tile delayed SA past its sample at ss. The local
+# clock inverters sit together beside their spines: routed across the tile, SAEB and CLK
+# reset the StrongARM so late at ss that the reset kicked the next read's bitlines above VDD.
+# For the same reason SAEB, CLK and SAE, which switch against each other, have quiet tracks
+# between them.
 set p8 sky130_fd_pr__pfet_01v8
 set pl sky130_fd_pr__pfet_01v8_lvt
 set n8 sky130_fd_pr__nfet_01v8
@@ -237,28 +244,32 @@ set rows [list \
         [list XR2N $n8 logic_n HOLDB HOLD VSS]] \
         {SET OUT1 OUT2 RESET HOLD HOLDB HOLDI} \
         {*VSS SET RESET HOLD HOLDB HOLDI SA_OUT}] \
-    [list latch_pmos p VDD [list \
+    [list output_pmos p VDD [list \
         [list XS1P $p8 logic_p VDDV RESET S1] \
         [list XS2P $p8 logic_p S1 HOLDB HOLD] \
-        [list XSBP $p8 clock_inv VDDV SAE SAEB] \
-        [list XSLP $p8 clock_p VDDV SAEB CLK] \
         [list XI1P $p8 logic_p SET OUT1 VDDV] \
+        [list XB1P $p8 logic_p VDDV HOLD HOLDI] \
+        [list XB2P $p8 buffer_p SA_OUT HOLDI VDDV] \
+        [list XI2P $p8 logic_p VDDV OUT2 RESET] \
+        [list XR1P $p8 logic_p R1 SET VDDV] \
+        [list XR2P $p8 logic_p HOLDB HOLD R1]] \
+        {SET OUT1 OUT2 RESET HOLD HOLDB HOLDI} \
+        {*VDD *VDDV S1 HOLD SET HOLDI SA_OUT RESET R1 HOLDB}] \
+    [list latch_pmos p VDD [list \
+        [list - $p8 clock_inv] \
         [list XRX1 $p8 reset X1 CLK VDDV] \
         [list XRO1 $p8 reset OUT1 CLK VDDV] \
         [list XLP1 $p8 latch_p VDDV OUT2 OUT1] \
         [list XLP2 $p8 latch_p OUT2 OUT1 VDDV] \
         [list XRO2 $p8 reset VDDV CLK OUT2] \
         [list XRX2 $p8 reset VDDV CLK X2] \
-        [list XI2P $p8 logic_p VDDV OUT2 RESET] \
-        [list XR1P $p8 logic_p VDDV SET R1] \
-        [list XR2P $p8 logic_p R1 HOLD HOLDB] \
-        [list XB1P $p8 logic_p VDDV HOLD HOLDI] \
-        [list XB2P $p8 buffer_p SA_OUT HOLDI VDDV]] \
-        {*SAE SAEB CLK SET OUT1 OUT2 RESET HOLDB HOLD HOLDI} \
-        {*VDD *VDDV SAEB CLK SET X1 OUT1 OUT2 X2 RESET S1 HOLD R1 HOLDB HOLDI SA_OUT}] \
+        [list XSBP $p8 clock_inv SAEB SAE VDDV] \
+        [list XSLP $p8 clock_p CLK SAEB VDDV]] \
+        {*SAE *VDD SAEB *VDDV OUT1 CLK OUT2} \
+        {SAEB *VDD CLK *VDDV X1 OUT1 OUT2 X2}] \
     [list input_nmos n VSS [list \
-        [list XSBN $n8 clock_inv VSS SAE SAEB] \
         [list XFS $n8 foot_switch VSS SAEB FOOT] \
+        [list XFP $n8 footer FOOT PREB CS] \
         [list XLN1 $n8 latch_n OUT1 OUT2 X1] \
         [list XINP $nl input X1 BLN TAIL] \
         [list XINN $nl input X2 BLP TAIL] \
@@ -266,10 +277,10 @@ set rows [list \
         [list XINN $nl input TAIL BLP X2] \
         [list XINP $nl input TAIL BLN X1] \
         [list XLN2 $n8 latch_n X2 OUT1 OUT2] \
-        [list XFP $n8 footer FOOT PREB CS] \
+        [list XSBN $n8 clock_inv SAEB SAE VSS] \
         [list XSLN $n8 clock_inv CLK SAEB VSS]] \
-        {*SAE SAEB CLK *PREB OUT1 BLN BLP OUT2} \
-        {CS FOOT CLK SAEB *VSS X1 OUT1 TAIL OUT2 X2}] \
+        {*SAE *VSS SAEB *PREB CLK *VDDV OUT1 BLN BLP OUT2} \
+        {CS CLK FOOT SAEB *VSS X1 OUT1 TAIL OUT2 X2}] \
     [list load_pmos p VDD [list \
         [list XPP $p8 precharge VDDV PREB BLP] \
         [list XDP $pl load VDDV BLP BLP] \
@@ -287,9 +298,9 @@ set rows [list \
 ]
 
 # Spines of the mirrored pairs sit at mirrored offsets from the axis, the rest near the tile's sides.
-set spines_axis [list BLP -$bitline CS 0 BLN $bitline X1 -2.0 X2 2.0 OUT1 -2.8 OUT2 2.8 SET -3.6 RESET 3.6 HOLD -4.4 HOLDB 4.4]
-set spines_left {VSS VDD VDDV PREB SAE}
-set spines_right {SAEB CLK SA_OUT HOLDI}
+set spines_axis [list BLP -$bitline CS 0 BLN $bitline X1 -2.0 X2 2.0 OUT1 -2.8 OUT2 2.8 SET -3.6 RESET 3.6 HOLD -4.4 HOLDB 4.4 HOLDI 0 SA_OUT 1.0]
+set spines_left {VDD VDDV PREB SAE}
+set spines_right {SAEB VSS CLK}
 
 proc row_width {devices} {
     global size gap
@@ -353,6 +364,10 @@ proc column {cell width} {
             lassign $device label model kind west gate east
             lassign $::size($kind) w l
             set name [device $model $w $l]
+            if {$label eq "-"} {
+                set x [expr {$x + [get $name right] - [get $name left] + $::gap}]
+                continue
+            }
             set origin_x [expr {$x - [get $name left]}]
             set origin_y [expr {$base - [get $name bottom]}]
             place $cell $name $origin_x $origin_y
