@@ -40,6 +40,14 @@ The column bench (benches/column.sp) reads one column with its sixteen cells at 
 
 The kick is the change of the split, at the moment the latch decides, against a twin column whose amplifier never fires. It is over its 5 mV budget, because the input pair's channels take charge from floating bitlines (design failures log, "Bitline kick above its budget"). The read judge holds every column's common mode at SAE to the first window and each read's mean to the second.
 
+## Layout
+
+The core is drawn by layout/pt_core.tcl from the kit's device generators (`make layout`). It takes 60,477 um², or 236 um² per bit, as pt_core.area_um2 of `signoff run signoff/pt_core.toml --only drc,lvs` gives it for the drawn layout of commit ee66c64 (422.3 by 143.1 um). The sixteen columns set the pitch of 23.46 um, so the 18 by 18 cell array above them (75.6 um tall) is mostly row lines and bitlines, and the columns below take 67.5 um.
+
+![Drawn pt_core](doc/pt_core_layout.png)
+
+*The drawn core, the cell array with its dummy ring above the sixteen columns. Made by `make layout-png` (layout/pt_core_png.py with KLayout) from build/layout/pt_core.gds.*
+
 ## Pins
 
 | Pin | Direction | Function |
