@@ -5,14 +5,27 @@
 VVDD vdd 0 pwl(0 0 1n {vdd})
 VVDDV vddv 0 pwl(0 0 1n {vdd})
 
-* row levels of pt_bias at step 2, from its block bench at tt (benches/blocks/pt_bias.sp,
-* VGP and VGN on the selected row 10 ns after select and after the polarity change)
-.param gp_plus=0.8137 gn_plus=0.7761 gp_minus=0.7785 gn_minus=0.8162
+* row levels that pt_bias gives at step 2: VGP and VGN on the selected row of its block bench
+* (benches/blocks/pt_bias.sp), 10 ns after select with +dVR and 9.5 ns after the polarity change
+* with -dVR, run at each corner's process, supply and temperature with the kit's typical resistors
+.param gp_plus_tt=0.8137 gn_plus_tt=0.7761 gp_minus_tt=0.7785 gn_minus_tt=0.8162
+.param gp_plus_ss=0.9297 gn_plus_ss=0.8932 gp_minus_ss=0.8963 gn_minus_ss=0.9328
+.param gp_plus_ff=0.7203 gn_plus_ff=0.6814 gp_minus_ff=0.6834 gn_minus_ff=0.7224
+.param gp_plus_sf=0.6727 gn_plus_sf=0.6343 gp_minus_sf=0.6362 gn_minus_sf=0.6747
+.param gp_plus_fs=0.9677 gn_plus_fs=0.9308 gp_minus_fs=0.9335 gn_minus_fs=0.9705
+* The deck sees no process name, but each corner has its own supply and temperature.
+.func corner(tt, ss, ff, sf, fs) {temper < 0 ? (vdd < 1.8 ? ss : fs) : (temper > 50 ? (vdd < 1.8 ? sf : ff) : tt)}
+
+* polarity: 1 for the +dVR read of each word, 0 for its -dVR read
+VPOL pol 0 pwl(0n 1 15n 1 15.08n 0 22.5n 0 22.58n 1 35n 1 35.08n 0 42.5n 0 42.58n 1 55n 1 55.08n 0 62.5n 0 62.58n 1 75n 1 75.08n 0 82.5n 0 82.58n 1)
 
 * rows through 200 Ohm, 80 ps edges: each word's row is raised for its two reads, the others held at VSS
-VGP0 gp0i 0 pwl(0n 0 5n 0 5.08n {gp_plus} 15n {gp_plus} 15.08n {gp_minus} 22.5n {gp_minus} 22.58n 0)
+VSEL0 sel0 0 pwl(0n 0 5n 0 5.08n 1 22.5n 1 22.58n 0)
+BGP0 gp0i 0 v = v(sel0) * (v(pol) * corner(gp_plus_tt, gp_plus_ss, gp_plus_ff, gp_plus_sf, gp_plus_fs)
++ + (1 - v(pol)) * corner(gp_minus_tt, gp_minus_ss, gp_minus_ff, gp_minus_sf, gp_minus_fs))
 RGP0 gp0i gp0 200
-VGN0 gn0i 0 pwl(0n 0 5n 0 5.08n {gn_plus} 15n {gn_plus} 15.08n {gn_minus} 22.5n {gn_minus} 22.58n 0)
+BGN0 gn0i 0 v = v(sel0) * (v(pol) * corner(gn_plus_tt, gn_plus_ss, gn_plus_ff, gn_plus_sf, gn_plus_fs)
++ + (1 - v(pol)) * corner(gn_minus_tt, gn_minus_ss, gn_minus_ff, gn_minus_sf, gn_minus_fs))
 RGN0 gn0i gn0 200
 RGP1 gp1 0 200
 RGN1 gn1 0 200
@@ -22,9 +35,12 @@ RGP3 gp3 0 200
 RGN3 gn3 0 200
 RGP4 gp4 0 200
 RGN4 gn4 0 200
-VGP5 gp5i 0 pwl(0n 0 25n 0 25.08n {gp_plus} 35n {gp_plus} 35.08n {gp_minus} 42.5n {gp_minus} 42.58n 0)
+VSEL5 sel5 0 pwl(0n 0 25n 0 25.08n 1 42.5n 1 42.58n 0)
+BGP5 gp5i 0 v = v(sel5) * (v(pol) * corner(gp_plus_tt, gp_plus_ss, gp_plus_ff, gp_plus_sf, gp_plus_fs)
++ + (1 - v(pol)) * corner(gp_minus_tt, gp_minus_ss, gp_minus_ff, gp_minus_sf, gp_minus_fs))
 RGP5 gp5i gp5 200
-VGN5 gn5i 0 pwl(0n 0 25n 0 25.08n {gn_plus} 35n {gn_plus} 35.08n {gn_minus} 42.5n {gn_minus} 42.58n 0)
+BGN5 gn5i 0 v = v(sel5) * (v(pol) * corner(gn_plus_tt, gn_plus_ss, gn_plus_ff, gn_plus_sf, gn_plus_fs)
++ + (1 - v(pol)) * corner(gn_minus_tt, gn_minus_ss, gn_minus_ff, gn_minus_sf, gn_minus_fs))
 RGN5 gn5i gn5 200
 RGP6 gp6 0 200
 RGN6 gn6 0 200
@@ -34,9 +50,12 @@ RGP8 gp8 0 200
 RGN8 gn8 0 200
 RGP9 gp9 0 200
 RGN9 gn9 0 200
-VGP10 gp10i 0 pwl(0n 0 45n 0 45.08n {gp_plus} 55n {gp_plus} 55.08n {gp_minus} 62.5n {gp_minus} 62.58n 0)
+VSEL10 sel10 0 pwl(0n 0 45n 0 45.08n 1 62.5n 1 62.58n 0)
+BGP10 gp10i 0 v = v(sel10) * (v(pol) * corner(gp_plus_tt, gp_plus_ss, gp_plus_ff, gp_plus_sf, gp_plus_fs)
++ + (1 - v(pol)) * corner(gp_minus_tt, gp_minus_ss, gp_minus_ff, gp_minus_sf, gp_minus_fs))
 RGP10 gp10i gp10 200
-VGN10 gn10i 0 pwl(0n 0 45n 0 45.08n {gn_plus} 55n {gn_plus} 55.08n {gn_minus} 62.5n {gn_minus} 62.58n 0)
+BGN10 gn10i 0 v = v(sel10) * (v(pol) * corner(gn_plus_tt, gn_plus_ss, gn_plus_ff, gn_plus_sf, gn_plus_fs)
++ + (1 - v(pol)) * corner(gn_minus_tt, gn_minus_ss, gn_minus_ff, gn_minus_sf, gn_minus_fs))
 RGN10 gn10i gn10 200
 RGP11 gp11 0 200
 RGN11 gn11 0 200
@@ -46,9 +65,12 @@ RGP13 gp13 0 200
 RGN13 gn13 0 200
 RGP14 gp14 0 200
 RGN14 gn14 0 200
-VGP15 gp15i 0 pwl(0n 0 65n 0 65.08n {gp_plus} 75n {gp_plus} 75.08n {gp_minus} 82.5n {gp_minus} 82.58n 0)
+VSEL15 sel15 0 pwl(0n 0 65n 0 65.08n 1 82.5n 1 82.58n 0)
+BGP15 gp15i 0 v = v(sel15) * (v(pol) * corner(gp_plus_tt, gp_plus_ss, gp_plus_ff, gp_plus_sf, gp_plus_fs)
++ + (1 - v(pol)) * corner(gp_minus_tt, gp_minus_ss, gp_minus_ff, gp_minus_sf, gp_minus_fs))
 RGP15 gp15i gp15 200
-VGN15 gn15i 0 pwl(0n 0 65n 0 65.08n {gn_plus} 75n {gn_plus} 75.08n {gn_minus} 82.5n {gn_minus} 82.58n 0)
+BGN15 gn15i 0 v = v(sel15) * (v(pol) * corner(gn_plus_tt, gn_plus_ss, gn_plus_ff, gn_plus_sf, gn_plus_fs)
++ + (1 - v(pol)) * corner(gn_minus_tt, gn_minus_ss, gn_minus_ff, gn_minus_sf, gn_minus_fs))
 RGN15 gn15i gn15 200
 
 * precharge low and sense high for each read, 80 ps edges through 200 Ohm

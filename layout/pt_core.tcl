@@ -226,7 +226,8 @@ proc tap_strip {diffusion contact y width {inset 0}} {
 # clock inverters sit together beside their spines: routed across the tile, SAEB and CLK
 # reset the StrongARM so late at ss that the reset kicked the next read's bitlines above VDD.
 # For the same reason SAEB, CLK and SAE, which switch against each other, have quiet tracks
-# between them.
+# between them, and SAE and PREB each cross the core on one track only, since each
+# full-width track adds about 50 fF to the sequencer's load.
 set p8 sky130_fd_pr__pfet_01v8
 set pl sky130_fd_pr__pfet_01v8_lvt
 set n8 sky130_fd_pr__nfet_01v8
@@ -265,7 +266,7 @@ set rows [list \
         [list XRX2 $p8 reset VDDV CLK X2] \
         [list XSBP $p8 clock_inv SAEB SAE VDDV] \
         [list XSLP $p8 clock_p CLK SAEB VDDV]] \
-        {*SAE *VDD SAEB *VDDV OUT1 CLK OUT2} \
+        {SAE *VDD SAEB *VDDV OUT1 CLK OUT2} \
         {SAEB *VDD CLK *VDDV X1 OUT1 OUT2 X2}] \
     [list input_nmos n VSS [list \
         [list XFS $n8 foot_switch VSS SAEB FOOT] \
@@ -293,7 +294,7 @@ set rows [list \
         [list XDN $pl load BLN BLN VDDV] \
         [list XDP $pl load BLP BLP VDDV] \
         [list XPN $p8 precharge BLN PREB VDDV]] \
-        {BLP *VDDV *PREB *VDD BLN} \
+        {BLP *VDDV PREB *VDD BLN} \
         {*VDD BLP *VDDV BLN *VSS}] \
 ]
 
@@ -418,6 +419,7 @@ proc column {cell width} {
                 }
                 rect m2 $left [expr {$track_center - $track / 2}] $right [expr {$track_center + $track / 2}]
                 set ::column_track($bare) $track_center
+                if {[string index $net 0] eq "*"} {set ::global_track($bare) $track_center}
             }
         }
         set y $top
@@ -469,7 +471,7 @@ for {set row 0} {$row < 18} {incr row} {
 
 # end columns of the array tie down to the column's VSS track
 load pt_core
-set vss_y $column_track(VSS)
+set vss_y $global_track(VSS)
 rect m2 0 [expr {$vss_y - $track / 2}] [expr {18 * $width}] [expr {$vss_y + $track / 2}]
 foreach edge [list 0 [expr {17 * $width}]] {
     foreach offset [list -$bitline 0 $bitline] {
@@ -493,7 +495,7 @@ for {set word 0} {$word < 16} {incr word} {
     port_label GN$word 0.3 [expr {$y + $gn_y}]
 }
 foreach net {PREB SAE VDDV VDD VSS} {
-    port_label $net [expr {$width + 0.2}] $column_track($net)
+    port_label $net [expr {$width + 0.2}] $global_track($net)
 }
 for {set index 0} {$index < 16} {incr index} {
     port_label SA$index [expr {($index + 1) * $width + $spine_x(SA_OUT)}] $column_track(SA_OUT)

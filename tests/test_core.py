@@ -181,8 +181,10 @@ def test_deck_timing_matches():
     rises = [times[index - 1] for index in range(1, len(levels)) if levels[index - 1] == "0" and levels[index] == "{vdd}"]
     expected = [core.sense_edge(slot, index) for slot in range(4) for index in range(2)]
     assert rises == pytest.approx(expected)
-    for word in core.WORDS:
-        assert re.search(rf"^VGP{word} gp{word}i 0 pwl", deck, re.M)
+    for slot, word in enumerate(core.WORDS):
+        select = re.search(rf"^VSEL{word} sel{word} 0 pwl\((.*)\)$", deck, re.M)[1].split()
+        assert float(select[2][:-1]) * 1e-9 == pytest.approx(core.START + slot * core.WORD_TIME)
+        assert re.search(rf"^BGP{word} gp{word}i 0 v = v\(sel{word}\)", deck, re.M)
 
 
 def test_post_fails_on_a_garbled_file(tmp_path):
