@@ -1,11 +1,6 @@
-# pt_core: 16 x 16 cell array with its dummy ring, and sixteen sense columns tiled below it
-#
-# Every device comes from the kit's generators. Each device row has a channel of
-# horizontal metal2 tracks below it for the gates and one above it for sources and
-# drains. A terminal reaches its net's track on a straight metal1 stub, and nets that
-# span channels run on vertical metal3 spines.
+# pt_core layout: the cell array with its dummy ring, and sixteen columns below it
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out build/layout
 file mkdir $out
 cd $out
 # a cell left from an earlier run would be read back and painted over
@@ -15,7 +10,8 @@ snap internal
 drc off
 crashbackups stop
 
-# device sizes, W and L in um
+# device sizes, W and L in um; XDP, XDN, XXP, XXN, XINP and XINN are each drawn as
+# two halves placed common-centroid, so their entries give the half
 array set size {
     cell        {0.42 0.15}
     load        {1 1}
@@ -35,7 +31,6 @@ array set size {
     buffer_p    {1.68 0.15}
     buffer_n    {0.84 0.15}
 }
-# XDP, XDN, XXP, XXN, XINP and XINN are drawn as two halves each, placed common-centroid.
 
 # grid
 set pitch 0.6       ;# metal2 track pitch
@@ -137,6 +132,9 @@ proc get {name key} {dict get $::shape($name) $key}
 set cell_half 0.6    ;# device centre from the cell's axis
 set bitline 1.0      ;# bitline spine from the cell's axis
 
+# variant cell is a bit; end is a row-end dummy (XDL, XDR), whose gates and drains go to
+# the tap and whose three lines join on metal2, so the end columns carry VSS; corner is
+# an end that also ties the dummy rows' lines (XDT, XDB) to VSS
 proc cell_pair {cell width variant} {
     global size cell_half bitline pitch track stub
     lassign $size(cell) w l
@@ -213,6 +211,10 @@ proc tap_strip {diffusion contact y width {inset 0}} {
 }
 
 # ---------------------------------------------------------------- column
+
+# Each device row has a channel of horizontal metal2 tracks below it for the gates and
+# one above it for sources and drains. A terminal reaches its net's track on a straight
+# metal1 stub, and nets that span channels run on vertical metal3 spines.
 
 # Each row: device type, tap net, devices as {label model size west gate east} (label - leaves
 # that device's room empty),
