@@ -42,7 +42,7 @@ The kick is the change of the split, at the moment the latch decides, against a 
 
 ## Layout
 
-The core is drawn by layout/pt_core.tcl from the kit's device generators (`make layout`). It takes 60,477 um², or 236 um² per bit, as pt_core.area_um2 of `signoff run signoff/pt_core.toml --only drc,lvs` gives it for the drawn layout of commit ee66c64 (422.3 by 143.1 um). The sixteen columns set the pitch of 23.46 um, so the 18 by 18 cell array above them (75.6 um tall) is mostly row lines and bitlines, and the columns below take 67.5 um.
+The core is drawn by layout/pt_core.tcl from the kit's device generators (`make layout`). It takes 60,477 um², or 236 um² per bit, as pt_core.area_um2 of `signoff run signoff/pt_core.toml --only drc,lvs` gives it for the drawn layout of commit ea71285 (422.3 by 143.1 um). The sixteen columns set the pitch of 23.46 um, so the 18 by 18 cell array above them (75.6 um tall) is mostly row lines and bitlines, and the columns below take 67.5 um.
 
 ![Drawn pt_core](doc/pt_core_layout.png)
 

@@ -95,3 +95,18 @@ The reworked column first drew 1.02 to 1.03 pJ a bit (signoff sim, tt, two sampl
 
 ## Read judge's nominal bitline drop
 The read judge counts a read whose mean bitline drop is under half of NOMINAL_DROP, 0.4 V, to catch a missing reference current. That figure was taken from the column at tt, and at the cold corners the drop is smaller. In the CI run 3 to 6 reads a pass at ss and fs fell to 0.16 to 0.20 V and were counted, with GP - GN within 3.5 % of nominal on each. The nominal has to follow the corner, for example from the string's own tap voltages and the replica current, before the read row can be judged at every corner. The judge now drops the nominal and holds each column's common mode at SAE, and each read's mean, to the windows that the column bench gives at the run's corner.
+
+## Vias missing from the core's GDS
+The first core layout drew via1 and via2 at their cut sizes, 0.15 and 0.2 um. Magic writes a via's cut only inside a contact area of at least 0.26 um (via1) and 0.28 um (via2), so the GDS held no via at all. DRC passed, and LVS on the GDS (`signoff run signoff/pt_core.toml --only drc,lvs`) found 3740 nets against the schematic's 341, with almost every device terminal on a net of its own. The script now draws each via at its contact size, with the metal enclosure around it.
+
+## Sense pairs with unequal neighbours in the core layout
+The first core layout to pass LVS read four decisions against the split in each of two samples at tt (core bench on the extracted core, `signoff sim signoff/pt_core.toml core --corner tt`). All four went against splits of 32 to 39 mV at common modes of 1.59 to 1.73 V, each with OUT1 falling while BLP was the higher bitline. The extracted netlist showed the pairs loaded unequally. X2 carried 1.5 fF more than X1 because its metal3 spine sat on the far side of the tile, OUT2 ran beside SET while OUT1 had no such neighbour, and PREB ran beside BLP only. The spines of OUT1 and OUT2, X1 and X2, SET and RESET and the bitlines now sit at mirrored offsets from the column's axis, and each channel's track order gives both members of a pair the same neighbours. The same bench now reads both samples at tt without error.
+
+## Core bench rows driven at the typical levels
+The core bench first drove every corner with the row levels that pt_bias gives at tt. The bias block bench run at each corner puts them 115 to 155 mV higher at ss and fs (-40 C) and 90 to 140 mV lower at ff and sf (85 C), because the replicas follow the cells' threshold. With the typical levels the cells hardly conducted at -40 C, and the bench counted 64 to 87 common modes out of their windows at ss and 58 to 68 at fs (extracted core, two samples each). The bench now drives each corner's own levels, and fs reads without error.
+
+## StrongARM reset and SA output late at ss in the extracted core (open)
+In the layout SAEB and CLK carry 13 to 15 fF of wiring and SET, RESET, HOLD and HOLDB 10 to 13 fF, where the schematic has only device loads. The local clock's 0.42 um inverters and the 0.84 um NOR latch are sized for the schematic. In the core bench at ss (extracted, no mismatch) CLK fell about 1.5 ns after SAE, so the StrongARM's reset ran into the next read's precharge and kicked the bitlines of the -dVR read to 1.72 to 1.75 V, above VDDV, where the 0.5 um precharge switches could not bring them back before PREB rose. SA followed OUT1 about 1.6 ns after a decision that itself took 1.35 ns, so it settled about 3.0 ns after SAE against the 2.25 ns at which it is sampled. A PMOS row of the latch's own over its NMOS, the local clock beside its spines and quiet tracks between the clock nets cut that wiring by 13 to 37 %, but the core bench at ss still counts 27 to 32 late outputs a sample. The fix belongs in pt_column: a stronger falling edge for SAEB and CLK, and a faster set-reset latch and buffer.
+
+## Macro read at tt on the extracted core (open)
+With pt_core simulated from its layout, the read at tt (`signoff sim signoff/pipit_tag.toml read --corner tt`, two samples) counts 46 and 66 errors. Of these 31 to 46 are code or mask outputs and 14 to 20 are reads whose SA sat between the rails when sampled, with 0 and 1 decisions against the split and no common-mode or row error. The extracted core carries 5.5 pF of wiring. SAE loads the sequencer's driver with 146 fF and rises from 10 to 90 % in 0.37 to 0.38 ns, and the slowest columns' SA crosses half the supply up to 2.46 ns after the sense edge, where the sequencer samples it at 2.25 ns. The same wiring raises the read energy to 1.69 to 1.71 pJ a bit against the limit of 1 pJ, with each row line at 69 fF and PREB at 217 fF. The fixes lie in the column's local clock and set-reset latch, in the drive of SAE, and in a denser core.
