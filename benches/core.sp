@@ -7,7 +7,7 @@ VVDDV vddv 0 pwl(0 0 1n {vdd})
 
 * row levels that pt_bias gives at step 2: VGP and VGN on the selected row of its block bench
 * (benches/blocks/pt_bias.sp), 10 ns after select with +dVR and 9.5 ns after the polarity change
-* with -dVR, run at each corner's process, supply and temperature with the kit's typical resistors
+* with -dVR, with the kit section, temperature and supply set to each corner's (nominal resistors)
 .param gp_plus_tt=0.8137 gn_plus_tt=0.7761 gp_minus_tt=0.7785 gn_minus_tt=0.8162
 .param gp_plus_ss=0.9297 gn_plus_ss=0.8932 gp_minus_ss=0.8963 gn_minus_ss=0.9328
 .param gp_plus_ff=0.7203 gn_plus_ff=0.6814 gp_minus_ff=0.6834 gn_minus_ff=0.7224
