@@ -85,7 +85,7 @@ The plan was reviewed twice by reading and hand calculation against the requirem
    * - R11
      - The StrongARM decided against splits of over 100 mV at a high common mode.
      - Blocks
-     - The read with the amplifier's nodes saved showed the slow SAE edge leaving the outputs in reset while the input pair had already emptied X1 and X2. A local two-inverter clock in each column and 2/0.3 um latch NMOS (see the failures log).
+     - The read with the amplifier's nodes saved showed the slow SAE edge leaving the outputs in reset while the input pair had already emptied X1 and X2. A local two-inverter clock in each column and 2/0.3 um latch NMOS. The wrong decisions that remained at ss, sf and fs came from the trapezoidal rule ringing through the regeneration at the read's step sizes, and every bench now integrates with Gear (see the failures log).
      - read_tt, read, the column bench's decision time, and strong_cell_time.
    * - R12
      - The judge took the split at the clock edge, used a fixed nominal bitline drop from tt, and checked only the mean common mode.
@@ -110,5 +110,5 @@ The plan was reviewed twice by reading and hand calculation against the requirem
    * - R16
      - The read took 17 to 18 CPU minutes and the CI run list did not fit its time.
      - Degrades
-     - The read's saved vectors are listed once. Shortening the read further is later work.
+     - The read's saved vectors are listed once, and the planted sequencer fault reruns a two-word run of the row gates (row_polarity) instead of two whole reads. The read itself still takes more than 10 CPU minutes, and the README records where its time goes.
      - The CI wall time in the README.

@@ -20,6 +20,8 @@ array set size {
     footer      {2 0.15}
     foot_switch {1 0.15}
     clock_inv   {0.42 0.15}
+    clock_fall  {1 0.15}
+    clock_rise  {0.84 0.15}
     clock_p     {2 0.15}
     input       {2 0.5}
     tail        {2 0.15}
@@ -30,6 +32,8 @@ array set size {
     logic_n     {0.42 0.15}
     buffer_p    {1.68 0.15}
     buffer_n    {0.84 0.15}
+    hold_p      {1.68 0.15}
+    hold_n      {0.84 0.15}
 }
 
 # grid
@@ -237,25 +241,25 @@ set nl sky130_fd_pr__nfet_01v8_lvt
 
 set rows [list \
     [list sense_nmos n VSS [list \
-        [list XS1N $n8 logic_n HOLD RESET VSS] \
-        [list XS2N $n8 logic_n VSS HOLDB HOLD] \
+        [list XS1N $n8 hold_n HOLD RESET VSS] \
+        [list XS2N $n8 hold_n VSS HOLDB HOLD] \
         [list XI1N $n8 logic_n SET OUT1 VSS] \
-        [list XB1N $n8 logic_n HOLDI HOLD VSS] \
+        [list XB1N $n8 hold_n HOLDI HOLD VSS] \
         [list XB2N $n8 buffer_n VSS HOLDI SA_OUT] \
         [list XI2N $n8 logic_n VSS OUT2 RESET] \
-        [list XR1N $n8 logic_n VSS SET HOLDB] \
-        [list XR2N $n8 logic_n HOLDB HOLD VSS]] \
+        [list XR1N $n8 hold_n VSS SET HOLDB] \
+        [list XR2N $n8 hold_n HOLDB HOLD VSS]] \
         {SET OUT1 OUT2 RESET HOLD HOLDB HOLDI} \
         {*VSS SET RESET HOLD HOLDB HOLDI SA_OUT}] \
     [list output_pmos p VDD [list \
-        [list XS1P $p8 logic_p VDDV RESET S1] \
-        [list XS2P $p8 logic_p S1 HOLDB HOLD] \
+        [list XS1P $p8 hold_p VDDV RESET S1] \
+        [list XS2P $p8 hold_p S1 HOLDB HOLD] \
         [list XI1P $p8 logic_p SET OUT1 VDDV] \
-        [list XB1P $p8 logic_p VDDV HOLD HOLDI] \
+        [list XB1P $p8 hold_p VDDV HOLD HOLDI] \
         [list XB2P $p8 buffer_p SA_OUT HOLDI VDDV] \
         [list XI2P $p8 logic_p VDDV OUT2 RESET] \
-        [list XR1P $p8 logic_p R1 SET VDDV] \
-        [list XR2P $p8 logic_p HOLDB HOLD R1]] \
+        [list XR1P $p8 hold_p R1 SET VDDV] \
+        [list XR2P $p8 hold_p HOLDB HOLD R1]] \
         {SET OUT1 OUT2 RESET HOLD HOLDB HOLDI} \
         {*VDD *VDDV S1 HOLD SET HOLDI SA_OUT RESET R1 HOLDB}] \
     [list latch_pmos p VDD [list \
@@ -266,7 +270,7 @@ set rows [list \
         [list XLP2 $p8 latch_p OUT2 OUT1 VDDV] \
         [list XRO2 $p8 reset VDDV CLK OUT2] \
         [list XRX2 $p8 reset VDDV CLK X2] \
-        [list XSBP $p8 clock_inv SAEB SAE VDDV] \
+        [list XSBP $p8 clock_fall SAEB SAE VDDV] \
         [list XSLP $p8 clock_p CLK SAEB VDDV]] \
         {SAE *VDD SAEB *VDDV OUT1 CLK OUT2} \
         {SAEB *VDD CLK *VDDV X1 OUT1 OUT2 X2}] \
@@ -280,8 +284,8 @@ set rows [list \
         [list XINN $nl input TAIL BLP X2] \
         [list XINP $nl input TAIL BLN X1] \
         [list XLN2 $n8 latch_n X2 OUT1 OUT2] \
-        [list XSBN $n8 clock_inv SAEB SAE VSS] \
-        [list XSLN $n8 clock_inv CLK SAEB VSS]] \
+        [list XSBN $n8 clock_rise SAEB SAE VSS] \
+        [list XSLN $n8 clock_fall CLK SAEB VSS]] \
         {*SAE *VSS SAEB *PREB CLK *VDDV OUT1 BLN BLP OUT2} \
         {CS CLK FOOT SAEB *VSS X1 OUT1 TAIL OUT2 X2}] \
     [list load_pmos p VDD [list \

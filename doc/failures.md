@@ -121,5 +121,15 @@ The core bench first drove every corner with the row levels that pt_bias gives a
 ## StrongARM reset and SA output late at ss in the extracted core (open)
 In the layout SAEB and CLK carry 13 to 15 fF of wiring and SET, RESET, HOLD and HOLDB 10 to 13 fF, where the schematic has only device loads. The local clock's 0.42 um inverters and the 0.84 um NOR latch are sized for the schematic. In the core bench at ss (extracted, no mismatch) CLK fell about 1.5 ns after SAE, so the StrongARM's reset ran into the next read's precharge and kicked the bitlines of the -dVR read to 1.72 to 1.75 V, above VDDV, where the 0.5 um precharge switches could not bring them back before PREB rose. SA followed OUT1 about 1.6 ns after a decision that itself took 1.35 ns, so it settled about 3.0 ns after SAE against the 2.25 ns at which it is sampled. A PMOS row of the latch's own over its NMOS, the local clock beside its spines and quiet tracks between the clock nets cut that wiring by 13 to 37 %, but the core bench at ss still counts 27 to 32 late outputs a sample. The fix belongs in pt_column: a stronger falling edge for SAEB and CLK, and a faster set-reset latch and buffer.
 
+Three attempts so far, each in the core bench on the extracted core (`signoff sim signoff/pt_core.toml core`, two samples, Gear integration):
+
+| Attempt | ss errors | sf errors |
+|---|---|---|
+| As first drawn | 29 and 34 | 0 and 1 |
+| Local clock's reset side at 1 um (XSBP, XSLN) and 0.84 um on its firing side (XSBN), NOR latch and first buffer at twice the minimum | 1 and 3 | not run |
+| The same with the SET and RESET inverters also doubled | 1 and 3 | 0 and 0 |
+
+The third step gained nothing and loads OUT1 and OUT2, so the column keeps the second. What is left at ss are decisions on splits of 8 to 27 mV whose SA crosses half the supply 2.23 and 2.41 ns after SAE, where the bench samples it at 2.18 ns, and one read whose outputs sat between the rails. The regeneration itself is slow there, with the wiring on X1, X2, OUT1 and OUT2 of the drawn column.
+
 ## Macro read at tt on the extracted core (open)
 With pt_core simulated from its layout, the read at tt (`signoff sim signoff/pipit_tag.toml read --corner tt`, two samples) counts 46 and 66 errors. Of these 31 to 46 are code or mask outputs and 14 to 20 are reads whose SA sat between the rails when sampled, with 0 and 1 decisions against the split and no common-mode or row error. The extracted core carries 5.5 pF of wiring. SAE loads the sequencer's driver with 146 fF and rises from 10 to 90 % in 0.37 to 0.38 ns, and the slowest columns' SA crosses half the supply up to 2.46 ns after the sense edge, where the sequencer samples it at 2.25 ns. The same wiring raises the read energy to 1.69 to 1.71 pJ a bit against the limit of 1 pJ, with each row line at 69 fF and PREB at 217 fF. The fixes lie in the column's local clock and set-reset latch, in the drive of SAE, and in a denser core.
