@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all netlist test demo blocks signoff clean
+.PHONY: all netlist test demo blocks signoff crossings crossings-runs stability-seeds crossings-report clean
 
 all: netlist
 
@@ -26,6 +26,36 @@ blocks:
 
 signoff: netlist
 	$(SIGNOFF) run signoff/pipit_tag.toml
+
+# Crossings of the ranges, outside CI. At most three simulations run at a time.
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS := ss_cold_low ff_hot_low ff_high_rc ss_low_rc
+CROSSING_BENCHES := column strong bias decoder power leakage
+CROSSINGS_OUT := build/crossings
+JOBS ?= 3
+
+# A missed row makes signoff sim exit non-zero, and the report still has to be written.
+crossings-runs: netlist
+	mkdir -p $(CROSSINGS_OUT)
+	for corner in $(CROSSINGS); do \
+		git describe --always --dirty > $(CROSSINGS_OUT)/$$corner.commit; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
+			--out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.out 2>&1 || true; \
+	done
+
+crossings: crossings-runs
+	$(PYTHON) scripts/crossings_report.py --runs $(CROSSINGS_OUT) --out doc/crossings.md
+
+stability-seeds: netlist
+	mkdir -p $(CROSSINGS_OUT)
+	git describe --always --dirty > $(CROSSINGS_OUT)/stability.commit
+	$(SIGNOFF) sim signoff/pipit_tag.toml stability --corner ss,ff --samples 20 -j $(JOBS) \
+		--out $(CROSSINGS_OUT)/stability > $(CROSSINGS_OUT)/stability.out 2>&1 || true
+	$(PYTHON) scripts/crossings_report.py --runs $(CROSSINGS_OUT) --out doc/crossings.md
+
+# rewrite the document from the runs already made
+crossings-report:
+	$(PYTHON) scripts/crossings_report.py --runs $(CROSSINGS_OUT) --out doc/crossings.md
 
 clean:
 	rm -rf build

@@ -1,15 +1,16 @@
 pt_bias testbench: tap settling after row select and polarity flip, power-down current
 
+* Standalone this runs at tt and ngspice's default 27 C. Run through signoff, the corner's models,
+* temperature and vdd replace the .lib line and the default below.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.8
+.param vdd=1.8
 .param tr=50p ts=300n
 .option seed=1
 .include design/pt_bias.spice
 
 * supplies
-VDD VDD 0 {vsup}
-VDDV VDDV 0 PWL(0 0 10n 0 11n {vsup})
+VDD VDD 0 {vdd}
+VDDV VDDV 0 PWL(0 0 10n 0 11n {vdd})
 VSS VSS 0 0
 
 * IREF from a PMOS mirror on VDD, left on through power-down
@@ -26,13 +27,13 @@ XN1 AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XP2 Y AB VDDV VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN2 Y AB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends drv
-VPDS PDS 0 PWL(0 {vsup} 10n {vsup} {10n+tr} 0)
+VPDS PDS 0 PWL(0 {vdd} 10n {vdd} {10n+tr} 0)
 RPD PDS PD 1k
-VS0S S0S 0 PWL(0 0 {ts+30n} 0 {ts+30n+tr} {vsup} {ts+60n} {vsup} {ts+60n+tr} 0 {ts+90n} 0 {ts+90n+tr} {vsup})
+VS0S S0S 0 PWL(0 0 {ts+30n} 0 {ts+30n+tr} {vdd} {ts+60n} {vdd} {ts+60n+tr} 0 {ts+90n} 0 {ts+90n+tr} {vdd})
 XS0 S0S STEP0 VDDV VDD VSS drv
-VS1S S1S 0 PWL(0 0 {ts+60n} 0 {ts+60n+tr} {vsup})
+VS1S S1S 0 PWL(0 0 {ts+60n} 0 {ts+60n+tr} {vdd})
 XS1 S1S STEP1 VDDV VDD VSS drv
-VPOLS POLS 0 PULSE({vsup} 0 {ts+12n} {tr} {tr} {14n-tr} 30n)
+VPOLS POLS 0 PULSE({vdd} 0 {ts+12n} {tr} {tr} {14n-tr} 30n)
 XPOL POLS POL VDDV VDD VSS drv
 
 * block
@@ -40,7 +41,7 @@ VIDD VDD VDDB 0
 XB IREF STEP0 STEP1 POL PD VGP VGN VDDV VDDB VSS pt_bias
 
 * selected row: decoder row switches and clamps
-VRENS RENS 0 PULSE(0 {vsup} {ts+2n} {tr} {tr} {20n-tr} 30n)
+VRENS RENS 0 PULSE(0 {vdd} {ts+2n} {tr} {tr} {20n-tr} 30n)
 XREN RENS ROW VDDV VDD VSS drv
 XRI2P ROWB ROW VDDV VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRI2N ROWB ROW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -193,6 +194,8 @@ let dsel_ns = 0
 let csel_ns = 0
 let dpol_ns = 0
 let cpol_ns = 0
+let sense_pct = 0
+let sense_cm = 0
 let k = 1
 while k <= 4
   meas tran trow when v(ROW)=$&half rise=$&k
@@ -240,6 +243,18 @@ while k <= 4
   let csel_ns = max(csel_ns, s2)
   let dpol_ns = max(dpol_ns, s3)
   let cpol_ns = max(cpol_ns, s4)
+
+  * at the sense edge, two cycles after the select and after the flip
+  let tsel = trow + 5n
+  let tflip = tpol + 5n
+  meas tran gsel find gd at=$&tsel
+  meas tran gflip find gd at=$&tflip
+  meas tran csel find gc at=$&tsel
+  meas tran cflip find gc at=$&tflip
+  let sense_pct = max(sense_pct, 100 * abs(gsel - dnom) / abs(dnom))
+  let sense_pct = max(sense_pct, 100 * abs(gflip + dnom) / abs(dnom))
+  let sense_cm = max(sense_cm, abs(csel - cwake))
+  let sense_cm = max(sense_cm, abs(cflip - cwake))
   let k = k + 1
 end
 let step1_mv = dwake * 1000
@@ -247,6 +262,8 @@ let u_mv = step1_mv / 2
 let cm_mv = cwake * 1000
 let unit_ohm = u_mv / iref_ua * 1000
 let settle_ns = max(max(dsel_ns, csel_ns), max(dpol_ns, cpol_ns))
+let sense_error_pct = sense_pct
+let sense_cm_mv = sense_cm * 1000
 
 echo "u_mv = $&u_mv"
 echo "unit_ohm = $&unit_ohm"
@@ -257,6 +274,8 @@ echo "sel_cm_ns = $&csel_ns"
 echo "pol_diff_ns = $&dpol_ns"
 echo "pol_cm_ns = $&cpol_ns"
 echo "settle_ns = $&settle_ns"
+echo "sense_error_pct = $&sense_error_pct"
+echo "sense_cm_mv = $&sense_cm_mv"
 echo "wake_ns = $&wake_ns"
 echo "iref_ua = $&iref_ua"
 echo "iref_v = $&iref_v"

@@ -1,13 +1,14 @@
 pt_decoder testbench: row select, settle and release
 
+* Standalone this runs at tt and ngspice's default 27 C. Run through signoff, the corner's models,
+* temperature and vdd replace the .lib line and the default below.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/pt_decoder.spice
-.temp 27
-.param vsupply=1.8 vcm=0.8 half_step=0.019
+.param vdd=1.8 vcm=0.8 half_step=0.019
 
 * supplies
-VDD vdd 0 {vsupply}
-VDDV vddv 0 {vsupply}
+VDD vdd 0 {vdd}
+VDDV vddv 0 {vdd}
 
 * bias taps
 VGP vgp_tap 0 {vcm+half_step}
@@ -16,17 +17,17 @@ VGN vgn_tap 0 {vcm-half_step}
 RGN vgn_tap vgn 2k
 
 * address 0, 15, 5, 10, 6, one every 10 ns
-VA0 a0_source 0 PWL(0 0 10n 0 10.1n {vsupply} 30n {vsupply} 30.1n 0)
-VA1 a1_source 0 PWL(0 0 10n 0 10.1n {vsupply} 20n {vsupply} 20.1n 0 30n 0 30.1n {vsupply})
-VA2 a2_source 0 PWL(0 0 10n 0 10.1n {vsupply} 30n {vsupply} 30.1n 0 40n 0 40.1n {vsupply})
-VA3 a3_source 0 PWL(0 0 10n 0 10.1n {vsupply} 20n {vsupply} 20.1n 0 30n 0 30.1n {vsupply} 40n {vsupply} 40.1n 0)
+VA0 a0_source 0 PWL(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0)
+VA1 a1_source 0 PWL(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd})
+VA2 a2_source 0 PWL(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd})
+VA3 a3_source 0 PWL(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0)
 RA0 a0_source a0 1k
 RA1 a1_source a1 1k
 RA2 a2_source a2 1k
 RA3 a3_source a3 1k
 
 * ROW_EN high 5 ns, a cycle after each address
-VEN row_en_source 0 PULSE(0 {vsupply} 2.5n 100p 100p 4.9n 10n)
+VEN row_en_source 0 PULSE(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 REN row_en_source row_en 1k
 
 Xdecoder a0 a1 a2 a3 row_en vgp vgn

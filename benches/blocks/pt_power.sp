@@ -1,18 +1,19 @@
 pt_power testbench: power-down leakage, wake-up and VDDV droop under a 400 MHz read load
 
+* Standalone this runs at tt and ngspice's default 27 C. Run through signoff, the corner's models,
+* temperature and vdd replace the .lib line and the default below.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.8
+.param vdd=1.8
 .param tr=50p tpd=20n tload=250n
 .option seed=1
 .include design/pt_power.spice
 
 * supplies
-VDD VDD 0 {vsup}
+VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * PD through 1 kOhm, falls at tpd
-VPDS PDS 0 PWL(0 {vsup} {tpd} {vsup} {tpd+tr} 0)
+VPDS PDS 0 PWL(0 {vdd} {tpd} {vdd} {tpd+tr} 0)
 RPD PDS PD 1k
 
 * block
@@ -20,7 +21,7 @@ XP PD VDD VDDV VSS pt_power
 
 * macro load: a steady 0.1 mA, and from tload a 5 mA triangle every 2.5 ns
 * (0.5 pC a cycle for the sense amplifiers and clocked logic, 0.3 mA in all)
-RLOAD VDDV VSS {vsup/0.1m}
+RLOAD VDDV VSS {vdd/0.1m}
 ILOAD VDDV VSS PULSE(0 5m {tload} 100p 100p 1p 2.5n)
 
 .save v(VDD) v(VDDV) v(PD) i(VDD)

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Write doc/crossings.md from the signoff sim runs that `make crossings` and `make stability-seeds` leave in build/crossings."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = "benches/crossings.toml"
+PROJECT = "signoff/pipit_tag.toml"
+LIMITS = "signoff/pipit_tag.limits.toml"
+PENDING = "signoff/pending"
+BENCHES = ("column", "strong", "bias", "decoder", "power", "leakage")
+STABILITY_CORNERS = ("ss", "ff")
+SEEDS = 20
+
+_ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+_SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+# signoff's output
+def read_rows(text):
+    """{row: (status, text, value)} from the 'row NAME, STATUS: TEXT' lines of signoff sim."""
+    rows = {}
+    for line in text.splitlines():
+        match = _ROW.match(line.strip())
+        if not match:
+            continue
+        name, status, rest = match[1], match[2].strip(), match[3].strip()
+        first = rest.split(" ", 1)[0]
+        measured = not status.startswith("not measured")
+        if measured and not _NUMBER.match(first):
+            raise ReportError(f"row {name} is {status}, but its text does not start with a number: {rest!r}")
+        rows[name] = (status, rest, float(first) if measured else None)
+    return rows
+
+
+def read_faults(text):
+    """{label: fault} for every bench run that signoff sim says failed."""
+    faults = {}
+    for line in text.splitlines():
+        label, _, rest = line.partition(": ")
+        if label and not label.startswith(("row ", "Not a sign-off")) and re.search(r"runs failed|; see |ngspice:", rest):
+            faults[label.strip()] = rest.strip()
+    return faults
+
+
+def read_samples(path, row):
+    """{corner: {seed: value}} of one row from signoff's values.csv."""
+    found = {}
+    with open(path, newline="") as stream:
+        table = csv.DictReader(stream)
+        if not table.fieldnames or not {"row", "where", "value"} <= set(table.fieldnames):
+            raise ReportError(f"{path} has no row, where and value columns")
+        for entry in table:
+            if entry["row"] != row:
+                continue
+            match = _SAMPLE.match(entry["where"].strip())
+            if not match:
+                raise ReportError(f"{path}: {row} at {entry['where']!r} is not one mismatch sample")
+            try:
+                value = float(entry["value"])
+            except ValueError:
+                raise ReportError(f"{path}: {row} at {entry['where']} is {entry['value']!r}") from None
+            found.setdefault(match[1], {})[int(match[2])] = value
+    return found
+
+
+def worst_sample(samples):
+    """(seed, value) with the most flips, the lowest seed among equals."""
+    if not samples:
+        raise ReportError("no sample to take the worst of")
+    return max(sorted(samples.items()), key=lambda pair: (pair[1], -pair[0]))
+
+
+def pending_keys(text):
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
+
+
+def covered(row, corner, keys):
+    """A miss is open, not failed, when its crossing or its row stands in the pending list."""
+    return f"crossing_{corner}" in keys or f"pipit_tag:spec:{row}" in keys
+
+
+# configuration
+def load_rows(root):
+    rows = {}
+    for name in (LIMITS, PROJECT, CONFIG):
+        for row in tomllib.loads((root / name).read_text()).get("spec", []):
+            if row.get("figure", "").split(".")[0] in BENCHES + ("stability",):
+                rows[row["name"]] = row
+    return rows
+
+
+def load_corners(root):
+    return [dict(corner) for corner in tomllib.loads((root / CONFIG).read_text())["corner"]]
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "max" in row and "min" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return "printed"
+
+
+def commit_of(folder, name):
+    path = folder / f"{name}.commit"
+    return path.read_text().strip() if path.exists() else "unknown"
+
+
+# document
+def crossing_tables(root, folder, corners, rows, keys):
+    """Markdown lines of the results, and the list of what failed outright."""
+    lines, failed, open_items = [], [], []
+    results = {}
+    for corner in corners:
+        name = corner["name"]
+        log = folder / f"{name}.out"
+        if not log.exists():
+            results[name] = None
+            failed.append(f"{name}: not run")
+            continue
+        text = log.read_text()
+        results[name] = (read_rows(text), read_faults(text))
+    header = "| Row | Pass | " + " | ".join(corner["name"] for corner in corners) + " |"
+    for bench in BENCHES:
+        chosen = [row for row in rows.values() if row["figure"].split(".")[0] == bench]
+        if not chosen:
+            continue
+        lines += [f"### {bench}", "", header, "|---" * (len(corners) + 2) + "|"]
+        for row in chosen:
+            cells = []
+            for corner in corners:
+                found = results[corner["name"]]
+                if found is None:
+                    cells.append("not run")
+                    continue
+                status, text, value = found[0].get(row["name"], ("not run", "", None))
+                binding = not row.get("stretch")
+                if value is None:
+                    cells.append(status)
+                    if binding:
+                        note = f"{corner['name']}: {row['name']} {status}" + (f" ({text})" if text else "")
+                        (open_items if covered(row["name"], corner["name"], keys) else failed).append(note)
+                    continue
+                cell = f"{value:.4g}"
+                if binding and status.startswith("missed"):
+                    cell = f"**{cell} missed**"
+                    note = f"{corner['name']}: {row['name']} {text}"
+                    (open_items if covered(row["name"], corner["name"], keys) else failed).append(note)
+                cells.append(cell)
+            label = f"{row['name']} ({row['unit']})" if row.get("unit") else row["name"]
+            lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + " |")
+        lines.append("")
+    for corner in corners:
+        found = results[corner["name"]]
+        for label, fault in (found[1].items() if found else []):
+            note = f"{label}: {fault}"
+            (open_items if f"crossing_{corner['name']}" in keys else failed).append(note)
+    return lines, failed, open_items
+
+
+def stability_table(folder, keys):
+    lines, failed, open_items = [], [], []
+    values = folder / "stability" / "spec" / "values.csv"
+    log = folder / "stability.out"
+    if not values.exists() or not log.exists():
+        return ["The stability bench over the seeds has not been run (`make stability-seeds`)."], ["stability: not run"], []
+    samples = read_samples(values, "stable_flips")
+    faults = read_faults(log.read_text())
+    lines += ["| Seed | " + " | ".join(STABILITY_CORNERS) + " |", "|---" * (len(STABILITY_CORNERS) + 1) + "|"]
+    for seed in range(1, SEEDS + 1):
+        cells = []
+        for corner in STABILITY_CORNERS:
+            value = samples.get(corner, {}).get(seed)
+            cells.append("no value" if value is None else f"{value:g}")
+        lines.append(f"| {seed} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for corner in STABILITY_CORNERS:
+        found = samples.get(corner, {})
+        missing = [seed for seed in range(1, SEEDS + 1) if seed not in found]
+        if missing:
+            note = f"stability at {corner}: no value for seed {', '.join(map(str, missing))}"
+            (open_items if f"crossing_stability_{corner}" in keys else failed).append(note)
+        if not found:
+            continue
+        seed, worst = worst_sample(found)
+        flipped = sum(value > 0 for value in found.values())
+        lines.append(f"At {corner}, {flipped} of {len(found)} seeds flip a bit, and the most is {worst:g} (seed {seed}).")
+        if worst > 0:
+            note = f"stability at {corner}: {flipped} of {len(found)} seeds flip, up to {worst:g} bits (seed {seed})"
+            (open_items if f"crossing_stability_{corner}" in keys or "pipit_tag:spec:stable_flips" in keys else failed).append(note)
+    for label, fault in faults.items():
+        failed.append(f"{label}: {fault}")
+    return lines, failed, open_items
+
+
+INTRO = """\
+# pipit-tag at the crossings of its ranges
+
+The specification's corners pair slow transistors with the cold end and low supply, and fast ones with the hot end and high supply, each with its own passives. A block can still fail where the ranges cross, so each block's shortest testbench is also run once at the four crossings below. They are outside CI. The configuration is `{config}`, which includes the project's own and adds these corners, and every run goes through signoff with the schematic of every block.
+
+{corners}
+
+The first two keep typical passives, so that each differs from the project's ss or ff corner by its supply and temperature or by its passives alone. The two passive crossings take the supply and temperature of the transistor corner that they sit on.
+
+## What a pass means
+
+The column and the macro's leakage are held to the rows that they serve, with the limits of the project's configuration. The block benches have no row of the specification, so the crossing configuration gives them rows that say whether the block still does its job in the read. For the bias string these are the tap levels and their settling at the sense edge, which comes two cycles (5 ns) after a row select and after a polarity flip. GP - GN must then lie within 5 % of k times the step 1 tap difference at every step, the allowance of the read judge, and the common mode within 5 mV of its settled level. The string must also take its reference current from the mirror and wake within the 200 ns budget. The decoder must raise no other row and settle the selected one to 1 % before PREB rises, one cycle after ROW_EN, at the bench's 0.8 V common mode and at 1.0 V. The header must bring VDDV to 99 % within the 200 ns wake-up budget. Rows marked printed are shown for reference and gate nothing (for example the 1 % settling of the string, whose 1 ns budget is already open at ss).
+
+{rows}
+
+## Results
+
+Each figure is the worst over the runs of that row at the crossing (the decoder has two, one at each common mode). Missed rows are in bold.
+
+{results}
+
+## Stability over twenty seeds
+
+The stability bench enrolls a die at typical (step 3) and reads it at the corner (step 1) with the same mismatch seed, and counts the enrolled bits that flip or are masked. signoff draws sample n with seed n, so `--samples 20` runs seeds 1 to 20 at each corner. These are the project's ss and ff corners, with their passives.
+
+{stability}
+
+## Open and failed
+
+{problems}
+
+## How these figures were made
+
+{provenance}
+
+This file is written by `scripts/crossings_report.py` from the runs in build/crossings. Every figure comes from the schematic with junction areas and estimated wire loads, and none from an extracted layout or the model.
+"""
+
+
+def write(root, folder):
+    corners = load_corners(root)
+    rows = load_rows(root)
+    keys = pending_keys((root / PENDING).read_text())
+    corner_lines = ["| Crossing | Transistors | VDD | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
+    for corner in corners:
+        corner_lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {corner.get('res', 'typical')} |")
+    row_lines = ["| Row | Bench | Pass | Meaning |", "|---|---|---|---|"]
+    for row in rows.values():
+        if row["figure"].startswith("stability."):
+            continue
+        row_lines.append(f"| {row['name']} | {row['figure'].split('.')[0]} | {limit_text(row)} | {row.get('about', '')} |")
+    results, failed, open_items = crossing_tables(root, folder, corners, rows, keys)
+    stability, stability_failed, stability_open = stability_table(folder, keys)
+    failed += stability_failed
+    open_items += stability_open
+    problems = []
+    if open_items:
+        problems += ["These misses stand in signoff/pending:", ""] + [f"- {item}" for item in open_items] + [""]
+    if failed:
+        problems += ["These failed or were not run, and no pending row covers them:", ""] + [f"- {item}" for item in failed]
+    if not problems:
+        problems = ["Every row was met at every crossing, and no seed flipped a bit."]
+    provenance = ["| Runs | Command | Commit |", "|---|---|---|"]
+    for corner in corners:
+        provenance.append(f"| {corner['name']} | `signoff sim {CONFIG} {' '.join(BENCHES)} --corner {corner['name']} -j 3` (`make crossings`) | {commit_of(folder, corner['name'])} |")
+    provenance.append(f"| stability, ss and ff | `signoff sim {PROJECT} stability --corner ss,ff --samples {SEEDS} -j 3` (`make stability-seeds`) | {commit_of(folder, 'stability')} |")
+    text = INTRO.format(config=CONFIG, corners="\n".join(corner_lines), rows="\n".join(row_lines), results="\n".join(results).rstrip(),
+                        stability="\n".join(stability).rstrip(), problems="\n".join(problems).rstrip(), provenance="\n".join(provenance))
+    return text, failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="build/crossings", help="folder of the runs")
+    parser.add_argument("--out", default="doc/crossings.md")
+    args = parser.parse_args()
+    root = Path.cwd()
+    text, failed = write(root, Path(args.runs))
+    Path(args.out).write_text(text)
+    for item in failed:
+        print(f"crossings: {item}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
