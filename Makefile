@@ -29,7 +29,8 @@ signoff: netlist
 
 # Crossings of the ranges, outside CI. At most three simulations run at a time.
 CROSSINGS_CONFIG := benches/crossings.toml
-CROSSINGS := ss_cold_low ff_hot_low ff_high_rc ss_low_rc
+# the project's ss and ff run too, as the figures to compare with
+CROSSINGS := ss ff ss_cold_low ff_hot_low ff_high_rc ss_low_rc
 CROSSING_BENCHES := column strong bias decoder power leakage
 CROSSINGS_OUT := build/crossings
 JOBS ?= 3

@@ -14,11 +14,13 @@ LIMITS = "signoff/pipit_tag.limits.toml"
 PENDING = "signoff/pending"
 BENCHES = ("column", "strong", "bias", "decoder", "power", "leakage")
 STABILITY_CORNERS = ("ss", "ff")
+REFERENCE = ("ss", "ff")
 SEEDS = 20
 
 _ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 _SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+_SPREAD = re.compile(r"; \d+ values from (\S+) to (\S+)")
 
 
 class ReportError(RuntimeError):
@@ -100,7 +102,18 @@ def load_rows(root):
 
 
 def load_corners(root):
-    return [dict(corner) for corner in tomllib.loads((root / CONFIG).read_text())["corner"]]
+    """The project's ss and ff corners for comparison, then the crossings."""
+    known = {corner["name"]: dict(corner) for corner in tomllib.loads((root / LIMITS).read_text())["corner"]}
+    missing = [name for name in REFERENCE if name not in known]
+    if missing:
+        raise ReportError(f"{LIMITS} has no corner {', '.join(missing)}")
+    return [known[name] for name in REFERENCE] + [dict(corner) for corner in tomllib.loads((root / CONFIG).read_text())["corner"]]
+
+
+def spread(text):
+    """'low to high' where a row printed several values, else ''."""
+    match = _SPREAD.search(text)
+    return f"{float(match[1]):.4g} to {float(match[2]):.4g}" if match else ""
 
 
 def limit_text(row):
@@ -154,7 +167,7 @@ def crossing_tables(root, folder, corners, rows, keys):
                         note = f"{corner['name']}: {row['name']} {status}" + (f" ({text})" if text else "")
                         (open_items if covered(row["name"], corner["name"], keys) else failed).append(note)
                     continue
-                cell = f"{value:.4g}"
+                cell = f"{value:.4g}" if binding or not spread(text) else spread(text)
                 if binding and status.startswith("missed"):
                     cell = f"**{cell} missed**"
                     note = f"{corner['name']}: {row['name']} {text}"

@@ -76,3 +76,21 @@ def test_limits_read_the_right_way_round():
     assert report.limit_text({"max": 5, "unit": "mV"}) == "at most 5 mV"
     assert report.limit_text({"min": 1.4}) == "at least 1.4"
     assert report.limit_text({"stretch": True}) == "printed"
+
+
+def test_report_marks_a_miss_and_fails_what_no_pending_row_covers(tmp_path, monkeypatch):
+    root = Path(__file__).resolve().parent.parent
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    (runs / "ss_cold_low.out").write_text("row column_gain, missed on the schematic: 1.2 (at least 1.4) at ss_cold_low\n"
+                                          "row column_kick, missed on the schematic: 8.1 mV (at most 5) at ss_cold_low\n")
+    monkeypatch.setattr(report, "PENDING", "pending")
+    (tmp_path / "pending").write_text("pipit_tag:spec:column_kick  reason\n")
+    for name in (report.CONFIG, report.PROJECT, report.LIMITS):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((root / name).read_text())
+    text, failed = report.write(tmp_path, runs)
+    assert "**1.2 missed**" in text and "**8.1 missed**" in text
+    assert any("column_gain" in item and "ss_cold_low" in item for item in failed)
+    assert not any("column_kick" in item for item in failed)
+    assert "ff_hot_low: not run" in failed and "stability: not run" in failed
