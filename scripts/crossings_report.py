@@ -82,8 +82,18 @@ def worst_sample(samples):
     return max(sorted(samples.items()), key=lambda pair: (pair[1], -pair[0]))
 
 
+def pending_rows(text):
+    """{key: reason} of the pending list."""
+    rows = {}
+    for line in text.splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
 def pending_keys(text):
-    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
+    return set(pending_rows(text))
 
 
 def covered(row, corner, keys):
@@ -116,6 +126,11 @@ def spread(text):
     return f"{float(match[1]):.4g} to {float(match[2]):.4g}" if match else ""
 
 
+def judged_at(row, corner):
+    """Every row holds at a crossing. At the project's own corners a row holds only where it says."""
+    return corner not in REFERENCE or corner in row.get("corners", [corner])
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "max" in row and "min" in row:
@@ -136,7 +151,7 @@ def commit_of(folder, name):
 def crossing_tables(root, folder, corners, rows, keys):
     """Markdown lines of the results, and the list of what failed outright."""
     lines, failed, open_items = [], [], []
-    results = {}
+    results, misses, judged = {}, {}, 0
     for corner in corners:
         name = corner["name"]
         log = folder / f"{name}.out"
@@ -160,7 +175,7 @@ def crossing_tables(root, folder, corners, rows, keys):
                     cells.append("not run")
                     continue
                 status, text, value = found[0].get(row["name"], ("not run", "", None))
-                binding = not row.get("stretch")
+                binding = not row.get("stretch") and judged_at(row, corner["name"])
                 if value is None:
                     cells.append(status)
                     if binding:
@@ -168,6 +183,9 @@ def crossing_tables(root, folder, corners, rows, keys):
                         (open_items if covered(row["name"], corner["name"], keys) else failed).append(note)
                     continue
                 cell = f"{value:.4g}" if binding or not spread(text) else spread(text)
+                judged += binding and corner["name"] not in REFERENCE
+                if binding and status.startswith("missed") and corner["name"] not in REFERENCE:
+                    misses.setdefault(row["name"], []).append(corner["name"])
                 if binding and status.startswith("missed"):
                     cell = f"**{cell} missed**"
                     note = f"{corner['name']}: {row['name']} {text}"
@@ -181,7 +199,17 @@ def crossing_tables(root, folder, corners, rows, keys):
         for label, fault in (found[1].items() if found else []):
             note = f"{label}: {fault}"
             (open_items if f"crossing_{corner['name']}" in keys else failed).append(note)
-    return lines, failed, open_items
+    return summary(judged, misses) + [""] + lines, failed, open_items
+
+
+def summary(judged, misses):
+    """One sentence on the binding figures at the crossings."""
+    count = sum(map(len, misses.values()))
+    text = f"At the four crossings {judged - count} of {judged} binding figures are met."
+    if misses:
+        parts = [f"{row} at {', '.join(corners)}" for row, corners in misses.items()]
+        text += " The misses are " + "; ".join(parts) + "."
+    return [text]
 
 
 def stability_table(folder, keys):
@@ -222,27 +250,37 @@ def stability_table(folder, keys):
 INTRO = """\
 # pipit-tag at the crossings of its ranges
 
-The specification's corners pair slow transistors with the cold end and low supply, and fast ones with the hot end and high supply, each with its own passives. A block can still fail where the ranges cross, so each block's shortest testbench is also run once at the four crossings below. They are outside CI. The configuration is `{config}`, which includes the project's own and adds these corners, and every run goes through signoff with the schematic of every block.
+The specification's corners pair slow transistors with the cold end and the low supply, and fast ones with the hot end and the high supply, each with its own passives. A block can still fail where the ranges cross, so we also run each block's shortest testbench once at the four crossings below, outside CI. The configuration `{config}` includes the project's own and adds these corners, and every run goes through signoff on the schematic of every block. The project's ss and ff corners are run beside them for comparison.
 
 {corners}
 
-The first two keep typical passives, so that each differs from the project's ss or ff corner by its supply and temperature or by its passives alone. The two passive crossings take the supply and temperature of the transistor corner that they sit on.
+The first two crossings take the kit's plain ss and ff sections with typical passives. So ss_cold_low differs from the project's ss only in its passives, and ff_hot_low from the project's ff in its supply and its passives. The two passive crossings take the supply and temperature of the transistor corner that they sit on. Note that only pt_bias (its res_high_po string and MIM decoupling) and the leakage bench's reference resistor use the kit's passives, so the column, strong, decoder and power figures at ss_cold_low and ss_low_rc equal those at ss.
 
 ## What a pass means
 
-The column and the macro's leakage are held to the rows that they serve, with the limits of the project's configuration. The block benches have no row of the specification, so the crossing configuration gives them rows that say whether the block still does its job in the read. For the bias string these are the tap levels and their settling at the sense edge, which comes two cycles (5 ns) after a row select and after a polarity flip. GP - GN must then lie within 5 % of k times the step 1 tap difference at every step, the allowance of the read judge, and the common mode within 5 mV of its settled level. The string must also take its reference current from the mirror and wake within the 200 ns budget. The decoder must raise no other row and settle the selected one to 1 % before PREB rises, one cycle after ROW_EN, at the bench's 0.8 V common mode and at 1.0 V. The header must bring VDDV to 99 % within the 200 ns wake-up budget. Rows marked printed are shown for reference and gate nothing (for example the 1 % settling of the string, whose 1 ns budget is already open at ss).
+The column and the macro's leakage are held to the rows that they serve, with the limits of the project's configuration. The block benches have no row in the specification, so the crossing configuration gives them rows that say whether the block still does its job in a read:
+
+| Block | Bench | Passes when |
+|---|---|---|
+| pt_core, pt_column | column, strong | column_gain, column_kick, column_decisions, strong_cell and strong_cell_time hold |
+| pt_bias | bias | GP - GN lies within 5 % of k times the step 1 tap difference at every step at the sense edge (the read judge's allowance), the string takes at least 38 uA of the 40 uA reference, and VGP and VGN settle within the 200 ns wake-up budget |
+| pt_decoder | decoder | no other row rises over 50 mV, and the selected row settles to 1 % before PREB rises one cycle after ROW_EN, at 0.8 V and 1.0 V of tap common mode |
+| pt_power | power | VDDV reaches 99 % of VDD within the 200 ns wake-up budget |
+| whole macro | leakage | the leakage row holds (100 nA) |
+
+The sense edge comes two cycles (5 ns) after a row select and after a polarity flip. The decoder bench's own tap common mode is 0.8 V, and the string sits near 0.92 V at the cold corners, so the decoder also runs at 1.0 V. At ss and ff a row is judged only where the project's configuration sets it, so the leakage there is judged at ff alone. Rows marked printed gate nothing. Among them are the string's 1 % settling, whose 1 ns budget is already open at ss (design failures log, "Row settling slower than its budget"), and the gate common mode at the sense edge, which a row select pulls down by about 10 mV by design.
 
 {rows}
 
 ## Results
 
-Each figure is the worst over the runs of that row at the crossing (the decoder has two, one at each common mode). Missed rows are in bold.
+Each figure is the worst of the runs of that row at the corner. The decoder has two runs, one at each common mode, and its printed rows give both. Missed rows are in bold.
 
 {results}
 
 ## Stability over twenty seeds
 
-The stability bench enrolls a die at typical (step 3) and reads it at the corner (step 1) with the same mismatch seed, and counts the enrolled bits that flip or are masked. signoff draws sample n with seed n, so `--samples 20` runs seeds 1 to 20 at each corner. These are the project's ss and ff corners, with their passives.
+The stability bench enrolls a die at typical (step 3), reads it at the corner (step 1) with the same mismatch seed, and counts the enrolled bits that flip or are masked. signoff draws sample n with seed n, so `--samples 20` runs seeds 1 to 20 at each corner. These are the project's ss and ff corners with their own passives.
 
 {stability}
 
@@ -254,7 +292,7 @@ The stability bench enrolls a die at typical (step 3) and reads it at the corner
 
 {provenance}
 
-This file is written by `scripts/crossings_report.py` from the runs in build/crossings. Every figure comes from the schematic with junction areas and estimated wire loads, and none from an extracted layout or the model.
+signoff ran at most three simulations at a time, one thread each. Every figure comes from the schematic with junction areas and estimated wire loads, and none from an extracted layout or the model. This file is generated by `scripts/crossings_report.py` from the runs in build/crossings (`make crossings`, `make stability-seeds`, or `make crossings-report` to rewrite it alone).
 """
 
 
@@ -262,7 +300,8 @@ def write(root, folder):
     corners = load_corners(root)
     rows = load_rows(root)
     keys = pending_keys((root / PENDING).read_text())
-    corner_lines = ["| Crossing | Transistors | VDD | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
+
+    corner_lines = ["| Corner | Transistors | VDD | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
     for corner in corners:
         corner_lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {corner.get('res', 'typical')} |")
     row_lines = ["| Row | Bench | Pass | Meaning |", "|---|---|---|---|"]
@@ -277,14 +316,19 @@ def write(root, folder):
     problems = []
     if open_items:
         problems += ["These misses stand in signoff/pending:", ""] + [f"- {item}" for item in open_items] + [""]
+        reasons = pending_rows((root / PENDING).read_text())
+        crossing_keys = [key for key in reasons if key.startswith("crossing_")]
+        if crossing_keys:
+            problems += ["Their pending rows give the cause where it is known:", "", "| Key | Reason |", "|---|---|"]
+            problems += [f"| {key} | {reasons[key]} |" for key in crossing_keys] + [""]
     if failed:
         problems += ["These failed or were not run, and no pending row covers them:", ""] + [f"- {item}" for item in failed]
     if not problems:
         problems = ["Every row was met at every crossing, and no seed flipped a bit."]
     provenance = ["| Runs | Command | Commit |", "|---|---|---|"]
     for corner in corners:
-        provenance.append(f"| {corner['name']} | `signoff sim {CONFIG} {' '.join(BENCHES)} --corner {corner['name']} -j 3` (`make crossings`) | {commit_of(folder, corner['name'])} |")
-    provenance.append(f"| stability, ss and ff | `signoff sim {PROJECT} stability --corner ss,ff --samples {SEEDS} -j 3` (`make stability-seeds`) | {commit_of(folder, 'stability')} |")
+        provenance.append(f"| {corner['name']} | `signoff sim {CONFIG} {' '.join(BENCHES)} --corner {corner['name']}` (`make crossings`) | {commit_of(folder, corner['name'])} |")
+    provenance.append(f"| stability, ss and ff | `signoff sim {PROJECT} stability --corner ss,ff --samples {SEEDS}` (`make stability-seeds`) | {commit_of(folder, 'stability')} |")
     text = INTRO.format(config=CONFIG, corners="\n".join(corner_lines), rows="\n".join(row_lines), results="\n".join(results).rstrip(),
                         stability="\n".join(stability).rstrip(), problems="\n".join(problems).rstrip(), provenance="\n".join(provenance))
     return text, failed

@@ -94,3 +94,18 @@ def test_report_marks_a_miss_and_fails_what_no_pending_row_covers(tmp_path, monk
     assert any("column_gain" in item and "ss_cold_low" in item for item in failed)
     assert not any("column_kick" in item for item in failed)
     assert "ff_hot_low: not run" in failed and "stability: not run" in failed
+
+
+def test_rows_hold_at_every_crossing_and_at_their_own_corners():
+    leakage = {"name": "leakage", "corners": ["ff"]}
+    assert report.judged_at(leakage, "ss_cold_low")
+    assert report.judged_at(leakage, "ff")
+    assert not report.judged_at(leakage, "ss")
+    assert report.judged_at({"name": "bias_wake"}, "ss")
+
+
+def test_summary_counts_the_misses():
+    assert report.summary(10, {}) == ["At the four crossings 10 of 10 binding figures are met."]
+    text = report.summary(10, {"leakage": ["ss_cold_low", "ss_low_rc"], "column_kick": ["ff_hot_low"]})[0]
+    assert text.startswith("At the four crossings 7 of 10")
+    assert "leakage at ss_cold_low, ss_low_rc" in text and "column_kick at ff_hot_low" in text
