@@ -47,11 +47,15 @@ crossings-runs: netlist
 crossings: crossings-runs
 	$(PYTHON) scripts/crossings_report.py --runs $(CROSSINGS_OUT) --out doc/crossings.md
 
+# one run a corner, so that the seeds of one corner land even if the other is stopped
 stability-seeds: netlist
 	mkdir -p $(CROSSINGS_OUT)
-	git describe --always --dirty > $(CROSSINGS_OUT)/stability.commit
-	$(SIGNOFF) sim signoff/pipit_tag.toml stability --corner ss,ff --samples 20 -j $(JOBS) \
-		--out $(CROSSINGS_OUT)/stability > $(CROSSINGS_OUT)/stability.out 2>&1 || true
+	for corner in ss ff; do \
+		git describe --always --dirty > $(CROSSINGS_OUT)/stability_$$corner.commit; \
+		echo "signoff sim signoff/pipit_tag.toml stability --corner $$corner --samples 20" > $(CROSSINGS_OUT)/stability_$$corner.command; \
+		$(SIGNOFF) sim signoff/pipit_tag.toml stability --corner $$corner --samples 20 -j $(JOBS) \
+			--out $(CROSSINGS_OUT)/stability_$$corner > $(CROSSINGS_OUT)/stability_$$corner.out 2>&1 || true; \
+	done
 	$(PYTHON) scripts/crossings_report.py --runs $(CROSSINGS_OUT) --out doc/crossings.md
 
 # rewrite the document from the runs already made

@@ -2,7 +2,6 @@
 """Write doc/crossings.md from the signoff sim runs that `make crossings` and `make stability-seeds` leave in build/crossings."""
 
 import argparse
-import csv
 import re
 import sys
 import tomllib
@@ -19,8 +18,9 @@ SEEDS = 20
 
 _ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-_SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 _SPREAD = re.compile(r"; \d+ values from (\S+) to (\S+)")
+_PRINTED = re.compile(r"^(\w+) = (\S+)$")
+_SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
 class ReportError(RuntimeError):
@@ -52,27 +52,6 @@ def read_faults(text):
         if label and not label.startswith(("row ", "Not a sign-off")) and re.search(r"runs failed|; see |ngspice:", rest):
             faults[label.strip()] = rest.strip()
     return faults
-
-
-def read_samples(path, row):
-    """{corner: {seed: value}} of one row from signoff's values.csv."""
-    found = {}
-    with open(path, newline="") as stream:
-        table = csv.DictReader(stream)
-        if not table.fieldnames or not {"row", "where", "value"} <= set(table.fieldnames):
-            raise ReportError(f"{path} has no row, where and value columns")
-        for entry in table:
-            if entry["row"] != row:
-                continue
-            match = _SAMPLE.match(entry["where"].strip())
-            if not match:
-                raise ReportError(f"{path}: {row} at {entry['where']!r} is not one mismatch sample")
-            try:
-                value = float(entry["value"])
-            except ValueError:
-                raise ReportError(f"{path}: {row} at {entry['where']} is {entry['value']!r}") from None
-            found.setdefault(match[1], {})[int(match[2])] = value
-    return found
 
 
 def worst_sample(samples):
@@ -212,27 +191,57 @@ def summary(judged, misses):
     return [text]
 
 
+def read_sample_log(path):
+    """(flips, enrolled bits) from one stability run's log, or None while the run has not finished."""
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = _PRINTED.match(line.strip())
+        if match:
+            found[match[1]] = match[2]
+    if "seed_dvt_drift_mv" not in found:
+        return None
+    try:
+        return int(found["flips"]), int(found["enrolled_bits"])
+    except (KeyError, ValueError):
+        raise ReportError(f"{path} has no whole flips and enrolled_bits") from None
+
+
+def stability_samples(folder):
+    """{corner: {seed: (flips, enrolled)}} over every stability run in the folder."""
+    found = {}
+    for path in sorted(folder.glob("stability_*/spec/stability/*_sample_*/command.log")):
+        match = _SAMPLE_FOLDER.match(path.parent.name)
+        if not match:
+            continue
+        result = read_sample_log(path)
+        if result is None:
+            continue
+        corner, seed = match[1], int(match[2])
+        if found.get(corner, {}).get(seed, result) != result:
+            raise ReportError(f"seed {seed} at {corner} gave {found[corner][seed]} in one run and {result} in another")
+        found.setdefault(corner, {})[seed] = result
+    return found
+
+
 def stability_table(folder, keys):
     lines, failed, open_items = [], [], []
-    values = folder / "stability" / "spec" / "values.csv"
-    log = folder / "stability.out"
-    if not values.exists() or not log.exists():
+    samples = stability_samples(folder)
+    if not samples:
         return ["The stability bench over the seeds has not been run (`make stability-seeds`)."], ["stability: not run"], []
-    samples = read_samples(values, "stable_flips")
-    faults = read_faults(log.read_text())
-    lines += ["| Seed | " + " | ".join(STABILITY_CORNERS) + " |", "|---" * (len(STABILITY_CORNERS) + 1) + "|"]
+    lines += ["| Seed | " + " | ".join(f"{corner} flips | {corner} enrolled" for corner in STABILITY_CORNERS) + " |",
+              "|---" * (2 * len(STABILITY_CORNERS) + 1) + "|"]
     for seed in range(1, SEEDS + 1):
         cells = []
         for corner in STABILITY_CORNERS:
             value = samples.get(corner, {}).get(seed)
-            cells.append("no value" if value is None else f"{value:g}")
+            cells += ["not run", ""] if value is None else [str(value[0]), str(value[1])]
         lines.append(f"| {seed} | " + " | ".join(cells) + " |")
     lines.append("")
     for corner in STABILITY_CORNERS:
-        found = samples.get(corner, {})
+        found = {seed: flips for seed, (flips, _) in samples.get(corner, {}).items()}
         missing = [seed for seed in range(1, SEEDS + 1) if seed not in found]
         if missing:
-            note = f"stability at {corner}: no value for seed {', '.join(map(str, missing))}"
+            note = f"stability at {corner}: seed {', '.join(map(str, missing))} not run"
             (open_items if f"crossing_stability_{corner}" in keys else failed).append(note)
         if not found:
             continue
@@ -242,8 +251,9 @@ def stability_table(folder, keys):
         if worst > 0:
             note = f"stability at {corner}: {flipped} of {len(found)} seeds flip, up to {worst:g} bits (seed {seed})"
             (open_items if f"crossing_stability_{corner}" in keys or "pipit_tag:spec:stable_flips" in keys else failed).append(note)
-    for label, fault in faults.items():
-        failed.append(f"{label}: {fault}")
+    for log in sorted(folder.glob("stability_*.out")):
+        for label, fault in read_faults(log.read_text()).items():
+            failed.append(f"{label}: {fault}")
     return lines, failed, open_items
 
 
@@ -280,7 +290,7 @@ Each figure is the worst of the runs of that row at the corner. The decoder has 
 
 ## Stability over twenty seeds
 
-The stability bench enrolls a die at typical (step 3), reads it at the corner (step 1) with the same mismatch seed, and counts the enrolled bits that flip or are masked. signoff draws sample n with seed n, so `--samples 20` runs seeds 1 to 20 at each corner. These are the project's ss and ff corners with their own passives.
+The stability bench enrolls a die at typical (step 3), reads it at the corner (step 1) with the same mismatch seed, and counts the enrolled bits that flip or are masked. signoff writes each sample's seed into the header that it hands the command ($SIGNOFF_HEADER, as `.option seed=n` over the kit's _mm section), and benches/stability.py copies that option into its typical enrollment header. Sample n gets seed n, so `--samples 20` runs seeds 1 to 20 at each corner. Every run also checks that three cells drew the same threshold difference in both passes (seed_dvt_drift_mv). These are the project's ss and ff corners with their own passives.
 
 {stability}
 
@@ -328,7 +338,11 @@ def write(root, folder):
     provenance = ["| Runs | Command | Commit |", "|---|---|---|"]
     for corner in corners:
         provenance.append(f"| {corner['name']} | `signoff sim {CONFIG} {' '.join(BENCHES)} --corner {corner['name']}` (`make crossings`) | {commit_of(folder, corner['name'])} |")
-    provenance.append(f"| stability, ss and ff | `signoff sim {PROJECT} stability --corner ss,ff --samples {SEEDS}` (`make stability-seeds`) | {commit_of(folder, 'stability')} |")
+    for corner in STABILITY_CORNERS:
+        name = f"stability_{corner}"
+        told = folder / f"{name}.command"
+        command = told.read_text().strip() if told.exists() else f"signoff sim {PROJECT} stability --corner {corner} --samples {SEEDS}"
+        provenance.append(f"| stability at {corner} | `{command}` (`make stability-seeds`) | {commit_of(folder, name)} |")
     text = INTRO.format(config=CONFIG, corners="\n".join(corner_lines), rows="\n".join(row_lines), results="\n".join(results).rstrip(),
                         stability="\n".join(stability).rstrip(), problems="\n".join(problems).rstrip(), provenance="\n".join(provenance))
     return text, failed

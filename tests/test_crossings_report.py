@@ -36,27 +36,6 @@ def test_faults_are_the_failed_runs_only():
     assert list(faults) == ["bias ss_cold_low"]
 
 
-def write_values(path, lines):
-    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
-    return path
-
-
-def test_samples_by_corner_and_seed(tmp_path):
-    path = write_values(tmp_path / "values.csv", ["stable_flips,ss sample 1,0,bits,schematic", "stable_flips,ss sample 2,3,bits,schematic",
-                                                  "stable_flips,ff sample 1,1,bits,schematic", "other,ss,9,,schematic"])
-    assert report.read_samples(path, "stable_flips") == {"ss": {1: 0.0, 2: 3.0}, "ff": {1: 1.0}}
-
-
-def test_samples_refuse_a_missing_column_or_a_word(tmp_path):
-    with pytest.raises(report.ReportError):
-        report.read_samples(write_values(tmp_path / "a.csv", ["stable_flips,ss sample 1,two,bits,schematic"]), "stable_flips")
-    (tmp_path / "b.csv").write_text("row,value\nstable_flips,1\n")
-    with pytest.raises(report.ReportError):
-        report.read_samples(tmp_path / "b.csv", "stable_flips")
-    with pytest.raises(report.ReportError):
-        report.read_samples(write_values(tmp_path / "c.csv", ["stable_flips,ss,1,bits,schematic"]), "stable_flips")
-
-
 def test_worst_seed_in_both_orders():
     assert report.worst_sample({1: 0.0, 2: 4.0, 3: 1.0}) == (2, 4.0)
     assert report.worst_sample({3: 1.0, 2: 4.0, 1: 0.0}) == (2, 4.0)
@@ -109,3 +88,41 @@ def test_summary_counts_the_misses():
     text = report.summary(10, {"leakage": ["ss_cold_low", "ss_low_rc"], "column_kick": ["ff_hot_low"]})[0]
     assert text.startswith("At the four crossings 7 of 10")
     assert "leakage at ss_cold_low, ss_low_rc" in text and "column_kick at ff_hot_low" in text
+
+
+def write_sample(folder, corner, seed, flips, enrolled=120, finished=True):
+    path = folder / f"stability_{corner}" / "spec" / "stability" / f"{corner}_sample_{seed}" / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = f"probe0 = -0.25\nflips = {flips}\nenrolled_bits = {enrolled}\nfield_split_mv = 180.5\n"
+    path.write_text(text + "seed_dvt_drift_mv = 0.000000\n" * finished)
+    return path
+
+
+def test_sample_log_gives_flips_and_enrolled_bits(tmp_path):
+    assert report.read_sample_log(write_sample(tmp_path, "ss", 1, 3, 127)) == (3, 127)
+    assert report.read_sample_log(write_sample(tmp_path, "ss", 2, 0, finished=False)) is None
+    garbled = write_sample(tmp_path, "ss", 3, 0)
+    garbled.write_text(garbled.read_text().replace("flips = 0", "flips = 0.5"))
+    with pytest.raises(report.ReportError):
+        report.read_sample_log(garbled)
+
+
+def test_samples_of_two_runs_must_agree(tmp_path):
+    write_sample(tmp_path, "ss", 4, 1)
+    twin = tmp_path / "stability_again" / "spec" / "stability" / "ss_sample_4"
+    twin.mkdir(parents=True)
+    (twin / "command.log").write_text("flips = 2\nenrolled_bits = 120\nseed_dvt_drift_mv = 0\n")
+    with pytest.raises(report.ReportError, match="seed 4"):
+        report.stability_samples(tmp_path)
+
+
+def test_stability_table_names_the_worst_seed_and_a_missing_one(tmp_path):
+    for seed in range(1, 21):
+        write_sample(tmp_path, "ss", seed, 2 if seed == 7 else 0)
+        write_sample(tmp_path, "ff", seed, 0, finished=seed != 20)
+    text, failed, open_items = report.stability_table(tmp_path, {"pipit_tag:spec:stable_flips"})
+    assert "| 7 | 2 | 120 | 0 | 120 |" in text and "| 20 | 0 | 120 | not run |  |" in text
+    assert "At ss, 1 of 20 seeds flip a bit, and the most is 2 (seed 7)." in text
+    assert "At ff, 0 of 19 seeds flip a bit, and the most is 0 (seed 1)." in text
+    assert any("seed 20 not run" in item for item in failed)
+    assert any("seed 7" in item for item in open_items)
