@@ -52,7 +52,8 @@ stability-seeds: netlist
 	mkdir -p $(CROSSINGS_OUT)
 	for corner in ss ff; do \
 		git describe --always --dirty > $(CROSSINGS_OUT)/stability_$$corner.commit; \
-		echo "signoff sim signoff/pipit_tag.toml stability --corner $$corner --samples 20" > $(CROSSINGS_OUT)/stability_$$corner.command; \
+		echo "\`signoff sim signoff/pipit_tag.toml stability --corner $$corner --samples 20\` (\`make stability-seeds\`)" \
+			> $(CROSSINGS_OUT)/stability_$$corner.command; \
 		$(SIGNOFF) sim signoff/pipit_tag.toml stability --corner $$corner --samples 20 -j $(JOBS) \
 			--out $(CROSSINGS_OUT)/stability_$$corner > $(CROSSINGS_OUT)/stability_$$corner.out 2>&1 || true; \
 	done

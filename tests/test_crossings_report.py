@@ -126,3 +126,6 @@ def test_stability_table_names_the_worst_seed_and_a_missing_one(tmp_path):
     assert "At ff, 0 of 19 seeds flip a bit, and the most is 0 (seed 1)." in text
     assert any("seed 20 not run" in item for item in failed)
     assert any("seed 7" in item for item in open_items)
+    text, failed, open_items = report.stability_table(tmp_path, {"crossings"})
+    assert any("seed 20 not run" in item for item in open_items)
+    assert any("seed 7" in item for item in failed)
