@@ -248,7 +248,10 @@ def stability_table(folder, keys):
             continue
         seed, worst = worst_sample(found)
         flipped = sum(value > 0 for value in found.values())
-        lines.append(f"At {corner}, {flipped} of {len(found)} seeds flip a bit, and the most is {worst:g} (seed {seed}).")
+        if worst > 0:
+            lines.append(f"At {corner}, {flipped} of {len(found)} seeds flip a bit, and the most is {worst:g} (seed {seed}).")
+        else:
+            lines.append(f"At {corner}, none of the {len(found)} seeds flips a bit.")
         if worst > 0:
             note = f"stability at {corner}: {flipped} of {len(found)} seeds flip, up to {worst:g} bits (seed {seed})"
             (open_items if f"crossing_stability_{corner}" in keys or "pipit_tag:spec:stable_flips" in keys else failed).append(note)

@@ -123,7 +123,7 @@ def test_stability_table_names_the_worst_seed_and_a_missing_one(tmp_path):
     text, failed, open_items = report.stability_table(tmp_path, {"pipit_tag:spec:stable_flips"})
     assert "| 7 | 2 | 120 | 0 | 120 |" in text and "| 20 | 0 | 120 | not run |  |" in text
     assert "At ss, 1 of 20 seeds flip a bit, and the most is 2 (seed 7)." in text
-    assert "At ff, 0 of 19 seeds flip a bit, and the most is 0 (seed 1)." in text
+    assert "At ff, none of the 19 seeds flips a bit." in text
     assert any("seed 20 not run" in item for item in failed)
     assert any("seed 7" in item for item in open_items)
     text, failed, open_items = report.stability_table(tmp_path, {"crossings"})
