@@ -255,6 +255,12 @@ def stability_table(folder, keys):
         if worst > 0:
             note = f"stability at {corner}: {flipped} of {len(found)} seeds flip, up to {worst:g} bits (seed {seed})"
             (open_items if f"crossing_stability_{corner}" in keys or "pipit_tag:spec:stable_flips" in keys else failed).append(note)
+    enrolled = [{seed: bits for seed, (_, bits) in samples.get(corner, {}).items()} for corner in STABILITY_CORNERS]
+    common = set.intersection(*(set(counts) for counts in enrolled))
+    if common and all(counts[seed] == enrolled[0][seed] for counts in enrolled for seed in common):
+        lines += ["", f"Both corners enroll the same die at typical, and the enrolled counts agree on all {len(common)} seeds that ran at both."]
+    elif common:
+        failed.append("stability: the typical enrollment of one seed gave different counts at the two corners")
     for log in sorted(folder.glob("stability_*.out")):
         for label, fault in read_faults(log.read_text()).items():
             failed.append(f"{label}: {fault}")

@@ -129,3 +129,13 @@ def test_stability_table_names_the_worst_seed_and_a_missing_one(tmp_path):
     text, failed, open_items = report.stability_table(tmp_path, {"crossings"})
     assert any("seed 20 not run" in item for item in open_items)
     assert any("seed 7" in item for item in failed)
+
+
+def test_enrollment_must_agree_between_corners(tmp_path):
+    write_sample(tmp_path, "ss", 1, 0, enrolled=120)
+    write_sample(tmp_path, "ff", 1, 0, enrolled=120)
+    text, failed, _ = report.stability_table(tmp_path, {"crossings"})
+    assert any("agree on all 1 seeds" in line for line in text) and not failed
+    write_sample(tmp_path, "ff", 1, 0, enrolled=121)
+    _, failed, _ = report.stability_table(tmp_path, {"crossings"})
+    assert any("different counts" in item for item in failed)
