@@ -40,9 +40,15 @@ CLQ0 q0 0 5f
 CLM0 m0 0 5f
 CLDONE done 0 5f
 
-.tran 1n 300n 0 5n uic
-.meas tran supply_current avg i(vvdd) from=200n to=300n
-.meas tran reference_current avg i(viref) from=200n to=300n
+* The powered-down macro's floating nodes take microseconds to settle from 0 V: averaged 200 to
+* 300 ns after the ramp, the current read ten times its settled value at ff and 140 nA at -40 C.
+.tran 1n 4u 0 10n uic
+.meas tran supply_current avg i(vvdd) from=3.5u to=4u
+.meas tran reference_current avg i(viref) from=3.5u to=4u
 * source currents flow into the + node, so the supply's is negative and the ammeter's positive
 .meas tran pd_na param='(reference_current - supply_current) * 1e9'
+* the same 1 us earlier, to show that the current has settled
+.meas tran earlier_supply avg i(vvdd) from=2.5u to=3u
+.meas tran earlier_reference avg i(viref) from=2.5u to=3u
+.meas tran earlier_na param='(earlier_reference - earlier_supply) * 1e9'
 .end

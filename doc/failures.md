@@ -133,3 +133,6 @@ The third step gained nothing and loads OUT1 and OUT2, so the column keeps the s
 
 ## Macro read at tt on the extracted core (open)
 With pt_core simulated from its layout, the read at tt (`signoff sim signoff/pipit_tag.toml read --corner tt`, two samples) counts 46 and 66 errors. Of these 31 to 46 are code or mask outputs and 14 to 20 are reads whose SA sat between the rails when sampled, with 0 and 1 decisions against the split and no common-mode or row error. The extracted core carries 5.5 pF of wiring. SAE loads the sequencer's driver with 146 fF and rises from 10 to 90 % in 0.37 to 0.38 ns, and the slowest columns' SA crosses half the supply up to 2.46 ns after the sense edge, where the sequencer samples it at 2.25 ns. The same wiring raises the read energy to 1.69 to 1.71 pJ a bit against the limit of 1 pJ, with each row line at 69 fF and PREB at 217 fF. The fixes lie in the column's local clock and set-reset latch, in the drive of SAE, and in a denser core.
+
+## Leakage averaged before the powered-down macro settles
+The leakage bench ramped the supplies from 0 V with PD high and averaged the current 200 to 300 ns later. The crossings run (make crossings) found 138.7 and 143.7 nA at ss, -40 C and 1.62 V with typical and with low passives, and the same deck run on to 2 us fell to 11.5 nA and was still falling, so the window measured floating nodes charging, not leakage. The bench now runs to 4 us and averages from 3.5 to 4 us. At ff (signoff sim, schematic) it reads 11.9 nA there and 13.7 nA from 2.5 to 3 us, so the current still falls by about 13 % a microsecond and the figure is an upper bound; at ss, -40 C and 1.62 V it reads 7.5 nA.
