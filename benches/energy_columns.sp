@@ -4,7 +4,7 @@
 .include ../design/pt_bias.spice
 .include ../build/rtl/pt_seq.spice
 
-* sequencer outputs follow the clock edge by this much (energy_seq bench at tt)
+* sequencer outputs follow the clock edge by this much (0.33 to 0.54 ns in the energy_seq bench at tt)
 .param late=0.35n
 
 * supplies: the core's own (VDDV and VDD pins), its neighbours' and the reference mirror's
@@ -30,7 +30,8 @@ VSTEP0 step0i 0 pwl(0 0 {170n+late} 0 {170.08n+late} {vdd})
 RSTEP0 step0i step0 200
 VSTEP1 step1i 0 pwl(0 0)
 RSTEP1 step1i step1 200
-VPOL poli 0 pulse(0 {vdd} {172.5n+late} 80p 80p 7.42n 20n)
+* POL is high from E0 to E4 of each word, ROW_EN from E1 to E7, and ADDR moves at E0
+VPOL poli 0 pulse(0 {vdd} {170n+late} 80p 80p 9.92n 20n)
 RPOL poli pol 200
 VROWEN roweni 0 pulse(0 {vdd} {172.5n+late} 80p 80p 14.92n 20n)
 RROWEN roweni rowen 200
@@ -90,19 +91,14 @@ XSEQ clk rstn req a0 a1 a2 a3 steppin0 steppin1
 + done seq seq 0 pt_seq
 
 .control
-save i(vcore) i(vseq) v(core) v(sae) v(sa0) v(sa7) v(xdut.bl0p) v(xdut.bl0n) v(xdut.bl7p) v(xdut.bl7n)
+save i(vcore) v(core) v(sae) v(sa0) v(sa7) v(xdut.bl0p) v(xdut.bl0n) v(xdut.bl7p) v(xdut.bl7n)
 tran 25p 495n 0 250p uic
 
 * the read's window: the first address change to the edge after the last word
 meas tran charge_core integ i(vcore) from=168.75n to=490n
-meas tran charge_seq integ i(vseq) from=168.75n to=490n
 meas tran supply find v(core) at=300n
 let columns_pj_per_bit = -charge_core * supply / 256 * 1e12
 print columns_pj_per_bit
-
-* the sequencer on the columns' own decisions, a check on the energy_seq bench's pattern
-let seq_check_pj_per_bit = -charge_seq * supply / 256 * 1e12
-print seq_check_pj_per_bit
 
 * column 7 at the plus read of word 5
 let middle = (v(xdut.bl7p) + v(xdut.bl7n)) / 2
