@@ -5,7 +5,7 @@
 //
 // The five control registers are the state, and only they run on every edge, to save read
 // energy. The address and step registers sit behind a kit clock gate, and Q and M are latches
-// that open once a word.
+// that open once a word, away from the sense cycles.
 
 module pt_seq (
     input  logic        CLK,
@@ -82,12 +82,12 @@ module pt_seq (
     end
 
     // Code and mask
-    // Reset latches instead of flip-flops: each opens once a word, for the sense cycle of its
-    // read, so it costs less than a clocked register and settles before DONE rises.
-    // At the edge that ends the plus read, polarity can fall before sense_enable does and open
-    // the mask latches for a moment. They are written again in the minus read's sense cycle.
-    (* keep *) sky130_fd_sc_hd__and2_1  code_gate (.A(sense_enable), .B(polarity),     .X(code_enable));  // sixteen loads
-    (* keep *) sky130_fd_sc_hd__and2b_1 mask_gate (.A_N(polarity),   .B(sense_enable), .X(mask_enable));  // sixteen loads
+    // Reset latches instead of flip-flops, each open once a word: Q for the minus read's
+    // precharge cycle and M while DONE is high, when the columns hold their decisions and no
+    // amplifier fires. Latches that opened in the sense cycles drew their current from VDDV
+    // just as the amplifiers decided, and turned some decisions at a high common mode.
+    (* keep *) sky130_fd_sc_hd__nor3b_2 code_gate (.A(polarity), .B(precharge_b), .C_N(row_enable), .Y(code_enable));  // sixteen loads
+    (* keep *) sky130_fd_sc_hd__buf_2   mask_gate (.A(DONE), .X(mask_enable));  // sixteen loads, DONE kept light
     assign agree = Q ~^ SA;
 
     for (genvar i = 0; i < 16; i++) begin : data_latches
@@ -98,11 +98,11 @@ module pt_seq (
     // Drivers of the analog nets
     // Each is the smallest kit buffer that keeps its edge, since every read switches them.
     // PREB fans out to sixteen columns' precharge and footer gates (about 100 fF) and takes
-    // 0.27 ns at tt. SAE only feeds the columns' local clocks (about 45 fF), which make their
-    // own fast edge, so 0.19 ns will do. ROW_EN and POL keep buf_4 for the row and tap settling
-    // at ss. ADDR and STEP_OUT move only when a request is accepted, a cycle ahead of ROW_EN.
+    // 0.27 ns at tt. SAE stays buf_8, since decisions at a high common mode follow its edge
+    // (design failures log). ROW_EN and POL keep buf_4 for the row and tap settling at ss.
+    // ADDR and STEP_OUT move only when a request is accepted, a cycle ahead of ROW_EN.
     (* keep *) sky130_fd_sc_hd__buf_6 preb_driver   (.A(precharge_b),  .X(PREB));
-    (* keep *) sky130_fd_sc_hd__buf_4 sae_driver    (.A(sense_enable), .X(SAE));
+    (* keep *) sky130_fd_sc_hd__buf_8 sae_driver    (.A(sense_enable), .X(SAE));
     (* keep *) sky130_fd_sc_hd__buf_4 row_en_driver (.A(row_enable),   .X(ROW_EN));
     (* keep *) sky130_fd_sc_hd__buf_4 pol_driver    (.A(polarity),     .X(POL));
 
