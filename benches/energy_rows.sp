@@ -29,8 +29,8 @@ VSTEP0 step0i 0 pwl(0 0 {170n+late} 0 {170.08n+late} {vdd})
 RSTEP0 step0i step0 200
 VSTEP1 step1i 0 pwl(0 0)
 RSTEP1 step1i step1 200
-* POL is high from E0 to E4 of each word, ROW_EN from E1 to E7, and ADDR moves at E0
-VPOL poli 0 pulse(0 {vdd} {170n+late} 80p 80p 9.92n 20n)
+* POL is high from E1 to E4 of each word, ROW_EN from E1 to E7, and ADDR moves at E0
+VPOL poli 0 pulse(0 {vdd} {172.5n+late} 80p 80p 7.42n 20n)
 RPOL poli pol 200
 VROWEN roweni 0 pulse(0 {vdd} {172.5n+late} 80p 80p 14.92n 20n)
 RROWEN roweni rowen 200

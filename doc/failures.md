@@ -95,3 +95,11 @@ The reworked column first drew 1.02 to 1.03 pJ a bit (signoff sim, tt, two sampl
 
 ## Read judge's nominal bitline drop
 The read judge counts a read whose mean bitline drop is under half of NOMINAL_DROP, 0.4 V, to catch a missing reference current. That figure was taken from the column at tt, and at the cold corners the drop is smaller. In the CI run 3 to 6 reads a pass at ss and fs fell to 0.16 to 0.20 V and were counted, with GP - GN within 3.5 % of nominal on each. The nominal has to follow the corner, for example from the string's own tap voltages and the replica current, before the read row can be judged at every corner. The judge now drops the nominal and holds each column's common mode at SAE, and each read's mean, to the windows that the column bench gives at the run's corner.
+
+## Sequencer mapped to a cell the stock flow refuses
+The first synthesis of the sequencer with latches for Q and M (make netlist) built the mask enable, an AND with one inverted input, from sky130_fd_sc_hd__lpflow_isobufsrc_1. The stock flow's sky130hd platform lists every lpflow cell as don't-use, since they are meant for designs with several power domains, and rtl/synth.tcl maps with the whole Liberty file. The rework then instantiated its two latch enables as kit cells (and2_1 and and2b_1). The sequencer as it stands has no lpflow cell, but any change to it can bring one back until synthesis is given the flow's don't-use list.
+
+## Sequencer rework turned decisions at tt (open)
+The read at tt of the first energy rework (signoff sim, commit 1308533, schematic) counted 18 and 30 decisions against splits of 33 to 140 mV, at common modes of 1.28 to 1.62 V, where the design before it counted none. Its code and mask latches opened in the sense cycles, so sixteen latches switched and drew from VDDV just as the amplifiers decided, and SAE had moved to a buf_4 (0.21 ns from 10 to 90 % instead of 0.15 ns). The first six words of sample 1 were run again by hand from the same deck: 6 such decisions as committed, 2 with SAE on buf_8, and 3 with SAE and PREB both on buf_8. SAE's edge seemed to account for part of them, and the latches switching in the sense cycles for the rest. The second rework (commit 37fad49) opened the Q latches in the minus read's precharge cycle and the M latches while DONE is high, with SAE on buf_8 again. Its read at tt (signoff sim, both samples) still counted 13 and 2 such decisions, of either sign, at common modes of 1.48 to 1.70 V, though it drew only 0.871 and 0.866 pJ a bit.
+
+The first six words of sample 1 were then run by hand on four more netlists. The sequencer and bias as before counted none, and so did the old sequencer with the new bias, and the old sequencer with PREB on buf_6. The new sequencer counted 6 with the old bias, and 4 when its sense register was a dfrtp_4, which brought SAE back to its old timing (50 % at 0.424 ns, 0.146 ns from 10 to 90 %) but turned the decisions the other way. So the reworked sequencer moves something in the columns' environment that these runs do not isolate, and at tt the columns have no margin for it. The sequencer is back to the design before the rework, and the rework waits for a column that decides a high common mode with margin (see "Decisions against the split at the cold and skewed corners").
