@@ -1,0 +1,93 @@
+# Read energy by block
+
+The energy row of the specification is the charge that a read takes from VDD and through the IREF pin, times VDD, per bit. The read bench integrates both over one pass, from the first address change (168.75 ns) to the clock edge after the last word (490 ns), which covers both reads of all sixteen words, and divides by 256 bits. The specification allows 1 pJ a bit at tt, and we aim for 0.9 pJ.
+
+## How the split is measured
+
+Each block bench puts one block on a supply source of its own, with both its VDDV and VDD pins on it, and integrates that source over the read's window. It divides by the same 256 bits, so the figures add up to the read's. The block's inputs come from sources through 200 Ohm with 80 ps edges at the times and levels of the read: the read's own pin sources for the sequencer, and the sequencer's outputs 0.35 ns after each clock edge for the other blocks (the energy_seq bench finds 0.33 to 0.54 ns at tt). Each block drives its real next stage, which runs from a separate supply that is not counted. All devices are nominal, with no mismatch.
+
+| Bench | Counted | Driven by | Loaded with |
+|---|---|---|---|
+| energy_seq | pt_seq | the read's CLK, RSTN, REQ, A and STEP, and SA0 to SA15 from sources | the PREB and SAE gates of sixteen columns with the core's two 20 fF clock lines, pt_decoder, pt_bias, 5 fF on each output |
+| energy_rows | pt_decoder, and pt_bias with the IREF pin | ADDR, ROW_EN, STEP_OUT and POL from sources, PD as in the read, IREF from the read's mirror | the decoder loads the bias, and sixteen of the core's rows (pt_row) load the decoder |
+| energy_columns | pt_core: sixteen columns with their cells | PREB and SAE from sources, rows from pt_bias and pt_decoder run as in the read | pt_seq, whose SA inputs are the columns' load |
+
+The SA sources of energy_seq change 1 ns after each sense edge. Five columns flip between the two reads of a word and eleven are stable, close to the read's stable fraction, which makes 13 output changes a word, what random cells give on average. Each bench is run with
+
+    signoff sim signoff/pipit_tag.toml energy_seq --corner tt
+
+(and likewise energy_rows and energy_columns). energy_rows prints the decoder and the bias on their own lines, and splits the bias into its logic and its IREF pin.
+
+## The split
+
+Every figure below is from the schematic at tt (1.8 V, 27 C), in pJ a bit, from signoff sim of the bench named. The design as it stands (commit b97c91d) is that of 15bceb1 with the bias change below, and its columns and sequencer are run at f210fa4, which has the same columns and sequencer and the old bias. The sequencer rework of commit 37fad49 is shown beside it, since it met the aim but is not kept (see "The sequencer rework").
+
+| Block | Bench | As it stands | Run at | Sequencer rework | Run at |
+|---|---|---|---|---|---|
+| Sixteen columns with their cells | energy_columns | 0.531 | f210fa4 | 0.532 | 1308533 |
+| pt_seq | energy_seq | 0.376 | f210fa4 | 0.278 | 1308533 |
+| pt_decoder | energy_rows | 0.017 | b97c91d | 0.018 | 1308533 |
+| pt_bias logic | energy_rows | 0.018 | b97c91d | 0.019 | 1308533 |
+| IREF pin | energy_rows | 0.090 | b97c91d | 0.090 | 1308533 |
+| Sum of the blocks | | 1.033 | | 0.937 | |
+| Read, energy_pj_per_bit | read | 0.993 | CI | 0.871 | 37fad49 |
+
+The read as it stands is the CI run of 2026-12-21 recorded in the README (signoff run, tt, mismatch sample 1), on the design before the bias change; the bias change is worth 0.002 pJ a bit and its own read was not run. The rework's read is `signoff sim signoff/pipit_tag.toml read --corner tt -j 2` at commit 37fad49, sample 1 (sample 2 drew 0.866). Its block figures are from 1308533, whose bias and decoder are those of 37fad49, and whose sequencer 37fad49 changed again (see below). energy_rows at 1308533 and energy_columns at 1308533 drive POL from E0, as that sequencer did.
+
+## Where the energy goes
+
+The columns take about half of the read. In the split-supply copy of one column (nominal cells, so a bit that flips) the bitline loads and precharge drew 0.133 pJ a bit, the StrongARM's input pair, latch and resets 0.241 pJ, its local clock 0.075 pJ and the set-reset latch with the buffers 0.085 pJ. Most of the StrongARM's share is the reset of X1, X2, OUT1 and OUT2 to VDDV before every decision, and the loads' share is restoring the bitlines after the cells pull them. The input pair's kick costs almost nothing: with its gates driven from copies of the bitlines the loads drew 0.131 pJ instead of 0.133 pJ, because most of the charge that the channels take as the amplifier fires goes back to the bitlines when it resets.
+
+The sequencer came next at 0.376 pJ a bit. Eight flip-flops ran on every clock edge, and three clock gates were clocked on every edge too, about 0.2 pJ a bit together by the kit's Liberty figures (0.041 pJ a cycle for a dfrtp_1 and 0.026 pJ for a dlclkp). The 32 code and mask flip-flops loaded once a word each, and PREB and SAE, about 145 fF together, each rose twice a word through buf_8 drivers.
+
+The IREF pin is 40 uA over the 321 ns window, 0.090 pJ a bit whatever the macro does, so it sets a floor. The decoder and the bias logic are small. Their energy is mostly the gates of the row switches and the tap switches, which the row and tap settling at ss sets (design failures log, "Row settling slower than its budget").
+
+## Changes
+
+### The sequencer rework
+
+The sequencer is the block where most energy can go, and a rework (commits 1308533 and 37fad49) took it from 0.376 to 0.278 pJ a bit. The five control registers (POL, ROW_EN, PREB, SAE and DONE) became the state, and the three state flip-flops went. POL rose on the edge that accepts a request, a cycle before the row, so the pair ROW_EN, POL told idle from the accepted cycle. Q and M became reset latches (sky130_fd_sc_hd__dlrtp_1) that open once a word, and two clock gates that ran on every edge went with the registers. PREB moved to buf_6 and ADDR and STEP_OUT to buf_2.
+
+| Step | Commit | energy_seq at tt |
+|---|---|---|
+| Before | f210fa4 | 0.376 pJ |
+| Control registers as the state, Q and M latched in the sense cycles | not committed | 0.293 pJ |
+| and smaller drivers, SAE on buf_4 | 1308533 | 0.278 pJ |
+
+Plain Icarus runs of the old and the new RTL side by side (kit cells as small behavioural models, 444 cycles, 49 reads with REQ held and then random REQ, A, STEP and SA) found Q and M equal wherever DONE is high, and every other output equal except POL, which rose a cycle earlier. A further trial put ROW_EN, POL and DONE behind a clock gate of their own. It saved only 0.0015 pJ a bit and made ROW_EN and POL 0.13 ns later at tt.
+
+The reworked macro read at 0.889 and 0.882 pJ a bit (1308533) and 0.871 and 0.866 pJ a bit (37fad49, where the latches open outside the sense cycles and SAE is on buf_8 again), but both counted decisions against the bitline split at tt, where the design before counts none. Runs of the first six words show that the reworked sequencer, and not the bias or the drivers, brings them, and that they move around with its timing (design failures log, "Sequencer rework turned decisions at tt"). The sequencer is therefore back to its design before the rework, and the rework, with its planted fault rewritten to feed the POL driver from ROW_EN's register, stays in the history for when the columns decide a high common mode with margin.
+
+### pt_bias
+
+The eight inverters that drive the NMOS tap switches were three times minimum size, and each drives only two 1 um NMOS gates. They are now minimum size, since every read flips two of them. energy_rows puts the bias logic at 0.018 pJ a bit instead of 0.021 (b97c91d against f210fa4). The first six words of the read with this bias and the sequencer as it stands (sample 1, by hand) counted no decision against the split.
+
+### pt_decoder and pt_power
+
+The decoder is unchanged, and its figure moved from 0.018 to 0.017 pJ a bit only because the taps switch differently. Its energy is mostly the row-select chain of the addressed row and the gates of its 3 um NMOS and 4/0.35 um PMOS switches, which are the size that settles a row within the cycle at ss. pt_power is unchanged because it draws no energy of its own in a read.
+
+## The column
+
+pt_column is not changed here. Measured on the split-supply copy of one column (tt, nominal cells), these would save read energy:
+
+| Change | Saving | Caution |
+|---|---|---|
+| Output buffer XB2 at 0.84/0.42 um instead of 1.68/0.84 um | 0.008 pJ a bit for a bit that flips | It drives only a flip-flop and an XNOR input in the sequencer |
+| No reset devices on X1 and X2 (XRX1, XRX2) | 0.032 pJ a bit | X then starts each decision from the last one, and the common mode at SAE moved by 15 mV, so the offset and strong benches must be run again |
+
+Together these are about 0.04 pJ a bit, less on a die where most bits are stable. Larger savings need a StrongARM with less capacitance on X and OUT, which trades against the offset at a high common mode that set its sizes (design failures log, "Column rework: offset at a high common mode").
+
+## Read after the changes
+
+| Run | errors | decision errors | stable_fraction | access_ns | energy_pj_per_bit |
+|---|---|---|---|---|---|
+| 1308533, sample 1 | 18 | 18 | 0.676 | 19.04 | 0.889 |
+| 1308533, sample 2 | 30 | 30 | 0.684 | 19.04 | 0.882 |
+| 37fad49, sample 1 | 13 | 13 | 0.680 | 19.54 | 0.871 |
+| 37fad49, sample 2 | 2 | 2 | 0.684 | 19.54 | 0.866 |
+
+Each is `signoff sim signoff/pipit_tag.toml read --corner tt` (with -j 1 at 1308533 and -j 2 at 37fad49) on the schematic, and neither counted an output, bias, row or undecided error. The design as it stands (b97c91d) was not read as a whole, so its energy rests on the CI read of the design before it (0.993 pJ a bit) less the bias change (0.002 pJ), about 0.99 pJ a bit, and the aim of 0.9 pJ is not met by it.
+
+## What was not run
+
+The block benches ran at tt only, on the schematic, with nominal devices. The design as it stands was not read as a whole: only the first six words of sample 1 were run by hand. The reads of the rework ran at tt only, and no other bench (strong, offset, column, stability, leakage) ran on any of the changes. The column changes above are proposals measured on a private copy, not in pt_column.
