@@ -32,7 +32,7 @@ Every figure below is from the schematic at tt (1.8 V, 27 C), in pJ a bit, from 
 | Sum of the blocks | | 1.033 | | 0.937 | |
 | Read, energy_pj_per_bit | read | 0.993 | CI | 0.871 | 37fad49 |
 
-The read as it stands is the CI run of 2026-12-21 recorded in the README (signoff run, tt, mismatch sample 1), on the design before the bias change; the bias change is worth 0.002 pJ a bit and its own read was not run. The rework's read is `signoff sim signoff/pipit_tag.toml read --corner tt -j 2` at commit 37fad49, sample 1 (sample 2 drew 0.866). Its block figures are from 1308533, whose bias and decoder are those of 37fad49, and whose sequencer 37fad49 changed again (see below). energy_rows at 1308533 and energy_columns at 1308533 drive POL from E0, as that sequencer did.
+The read as it stands is the CI run of 2026-12-21 recorded in the README (signoff run, tt, mismatch sample 1), on the design before the bias change. The bias change is worth 0.002 pJ a bit, and its own read was not run. The rework's read is `signoff sim signoff/pipit_tag.toml read --corner tt -j 2` at commit 37fad49, sample 1 (sample 2 drew 0.866). Its block figures are from 1308533, whose bias and decoder are those of 37fad49, and whose sequencer 37fad49 changed again (see below). energy_rows at 1308533 and energy_columns at 1308533 drive POL from E0, as that sequencer did.
 
 ## Where the energy goes
 
