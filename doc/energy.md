@@ -30,9 +30,9 @@ Every figure below is from the schematic at tt (1.8 V, 27 C), in pJ a bit, from 
 | pt_bias logic | energy_rows | 0.018 | b97c91d | 0.019 | 1308533 |
 | IREF pin | energy_rows | 0.090 | b97c91d | 0.090 | 1308533 |
 | Sum of the blocks | | 1.033 | | 0.937 | |
-| Read, energy_pj_per_bit | read | 0.993 | CI | 0.871 | 37fad49 |
+| Read, energy_pj_per_bit | read | 0.991 | b97c91d | 0.871 | 37fad49 |
 
-The read as it stands is the CI run of 2026-12-21 recorded in the README (signoff run, tt, mismatch sample 1), on the design before the bias change. The bias change is worth 0.002 pJ a bit, and its own read was not run. The rework's read is `signoff sim signoff/pipit_tag.toml read --corner tt -j 2` at commit 37fad49, sample 1 (sample 2 drew 0.866). Its block figures are from 1308533, whose bias and decoder are those of 37fad49, and whose sequencer 37fad49 changed again (see below). energy_rows at 1308533 and energy_columns at 1308533 drive POL from E0, as that sequencer did.
+The read as it stands is `signoff sim signoff/pipit_tag.toml read --corner tt -j 2` at commit b97c91d, sample 1 (sample 2 drew 0.975), against 0.993 in the CI run of 2026-12-21 on the design before the bias change. The rework's read is `signoff sim signoff/pipit_tag.toml read --corner tt -j 2` at commit 37fad49, sample 1 (sample 2 drew 0.866). Its block figures are from 1308533, whose bias and decoder are those of 37fad49, and whose sequencer 37fad49 changed again (see below). energy_rows at 1308533 and energy_columns at 1308533 drive POL from E0, as that sequencer did.
 
 ## Where the energy goes
 
@@ -60,7 +60,7 @@ The reworked macro read at 0.889 and 0.882 pJ a bit (1308533) and 0.871 and 0.86
 
 ### pt_bias
 
-The eight inverters that drive the NMOS tap switches were three times minimum size, and each drives only two 1 um NMOS gates. They are now minimum size, since every read flips two of them. energy_rows puts the bias logic at 0.018 pJ a bit instead of 0.021 (b97c91d against f210fa4). The first six words of the read with this bias and the sequencer as it stands (sample 1, by hand) counted no decision against the split.
+The eight inverters that drive the NMOS tap switches were three times minimum size, and each drives only two 1 um NMOS gates. They are now minimum size, since every read flips two of them. energy_rows puts the bias logic at 0.018 pJ a bit instead of 0.021 (b97c91d against f210fa4). The read with this bias and the sequencer as it stands (b97c91d) counted no error at tt.
 
 ### pt_decoder and pt_power
 
@@ -85,9 +85,11 @@ Together these are about 0.04 pJ a bit, less on a die where most bits are stable
 | 1308533, sample 2 | 30 | 30 | 0.684 | 19.04 | 0.882 |
 | 37fad49, sample 1 | 13 | 13 | 0.680 | 19.54 | 0.871 |
 | 37fad49, sample 2 | 2 | 2 | 0.684 | 19.54 | 0.866 |
+| b97c91d, sample 1 | 0 | 0 | 0.684 | 19.26 | 0.991 |
+| b97c91d, sample 2 | 0 | 0 | 0.676 | 19.27 | 0.975 |
 
-Each is `signoff sim signoff/pipit_tag.toml read --corner tt` (with -j 1 at 1308533 and -j 2 at 37fad49) on the schematic, and neither counted an output, bias, row or undecided error. The design as it stands (b97c91d) was not read as a whole, so its energy rests on the CI read of the design before it (0.993 pJ a bit) less the bias change (0.002 pJ), about 0.99 pJ a bit, and the aim of 0.9 pJ is not met by it.
+Each is `signoff sim signoff/pipit_tag.toml read --corner tt` (with -j 1 at 1308533 and -j 2 after) on the schematic, and none counted an output, bias, row or undecided error. The design as it stands (b97c91d) reads without error and meets the specification's 1 pJ, but not the aim of 0.9 pJ.
 
 ## What was not run
 
-The block benches ran at tt only, on the schematic, with nominal devices. The design as it stands was not read as a whole: only the first six words of sample 1 were run by hand. The reads of the rework ran at tt only, and no other bench (strong, offset, column, stability, leakage) ran on any of the changes. The column changes above are proposals measured on a private copy, not in pt_column.
+The block benches ran at tt only, on the schematic, with nominal devices. The design as it stands was read at tt only. The reads of the rework ran at tt only, and no other bench (strong, offset, column, stability, leakage) ran on any of the changes. The column changes above are proposals measured on a private copy, not in pt_column.
