@@ -1,8 +1,11 @@
 // Sequencer of the two reads per address. A request sampled while idle captures A and STEP,
-// then the control registers walk ROW_EN, PREB, SAE and POL through a read with POL high and
+// then the control registers walk POL, ROW_EN, PREB and SAE through a read with POL high and
 // one with POL low, seven edges in all. Q keeps the first decision and M marks the bits on
-// which both reads agree. The data registers sit behind kit clock gates and toggle only on
-// the edge that loads them.
+// which both reads agree.
+//
+// The five control registers are the state, and only they run on every edge, to save read
+// energy. The address and step registers sit behind a kit clock gate, and Q and M are latches
+// that open once a word, away from the sense cycles.
 
 module pt_seq (
     input  logic        CLK,
@@ -22,99 +25,52 @@ module pt_seq (
     output logic        DONE
 );
 
-    // Each state is named for the cycle after its edge
-    typedef enum logic [2:0] {
-        IDLE,
-        ACCEPTED,
-        PRECHARGE_PLUS,
-        DEVELOP_PLUS,
-        SENSE_PLUS,
-        PRECHARGE_MINUS,
-        DEVELOP_MINUS,
-        SENSE_MINUS
-    } state_t;
-
-    state_t state;
-    logic   row_enable;
-    logic   polarity;
-    logic   precharge_b;
-    logic   sense_enable;
-    logic   capture_enable;
-    logic   code_enable;
-    logic   mask_enable;
-    logic   capture_clock;
-    logic   code_clock;
-    logic   mask_clock;
-    logic [3:0] address;
-    logic [1:0] step;
+    logic        row_enable;
+    logic        polarity;
+    logic        precharge_b;
+    logic        sense_enable;
+    logic        idle;
+    logic        accepted;
+    logic        capture_enable;
+    logic        capture_clock;
+    logic        code_enable;
+    logic        mask_enable;
+    logic [3:0]  address;
+    logic [1:0]  step;
+    logic [15:0] agree;
 
     // Control registers on the free clock
-    // SENSE_MINUS returns to IDLE without looking at REQ, so DONE stays high for a full cycle
-    // and the address never moves on the edge where ROW_EN falls.
+    // Idle is ROW_EN and POL both low. POL rises on the edge that accepts a request, a cycle
+    // before the row, which tells the accepted cycle from idle and gives the taps a cycle more.
+    // The sense cycle of the minus read returns to idle without looking at REQ, so DONE stays
+    // high for a full cycle and the address never moves on the edge where ROW_EN falls.
+    assign idle     = !row_enable && !polarity;
+    assign accepted = !row_enable && polarity;
+
     always_ff @(posedge CLK or negedge RSTN) begin
         if (!RSTN) begin
-            state        <= IDLE;
             row_enable   <= 1'b0;
             polarity     <= 1'b0;
             precharge_b  <= 1'b1;
             sense_enable <= 1'b0;
             DONE         <= 1'b0;
         end else begin
-            case (state)
-                IDLE: begin
-                    if (REQ) begin
-                        state <= ACCEPTED;
-                        DONE  <= 1'b0;
-                    end
-                end
-                ACCEPTED: begin
-                    state       <= PRECHARGE_PLUS;
-                    row_enable  <= 1'b1;
-                    polarity    <= 1'b1;
-                    precharge_b <= 1'b0;
-                end
-                PRECHARGE_PLUS: begin
-                    state       <= DEVELOP_PLUS;
-                    precharge_b <= 1'b1;
-                end
-                DEVELOP_PLUS: begin
-                    state        <= SENSE_PLUS;
-                    sense_enable <= 1'b1;
-                end
-                SENSE_PLUS: begin
-                    state        <= PRECHARGE_MINUS;
-                    sense_enable <= 1'b0;
-                    polarity     <= 1'b0;
-                    precharge_b  <= 1'b0;
-                end
-                PRECHARGE_MINUS: begin
-                    state       <= DEVELOP_MINUS;
-                    precharge_b <= 1'b1;
-                end
-                DEVELOP_MINUS: begin
-                    state        <= SENSE_MINUS;
-                    sense_enable <= 1'b1;
-                end
-                SENSE_MINUS: begin
-                    state        <= IDLE;
-                    sense_enable <= 1'b0;
-                    row_enable   <= 1'b0;
-                    DONE         <= 1'b1;
-                end
-            endcase
+            polarity     <= idle ? REQ : polarity && !sense_enable;
+            row_enable   <= accepted || (row_enable && !(sense_enable && !polarity));
+            precharge_b  <= !accepted && !(sense_enable && polarity);
+            sense_enable <= row_enable && precharge_b && !sense_enable;
+            if (idle && REQ)
+                DONE <= 1'b0;
+            else if (sense_enable && !polarity)
+                DONE <= 1'b1;
         end
     end
 
-    // Clock gates
-    assign capture_enable = (state == IDLE) && REQ;
-    assign code_enable    = (state == SENSE_PLUS);
-    assign mask_enable    = (state == SENSE_MINUS);
+    // Address and step
+    assign capture_enable = idle && REQ;
 
     sky130_fd_sc_hd__dlclkp_1 capture_gate (.CLK(CLK), .GATE(capture_enable), .GCLK(capture_clock));  // six loads
-    sky130_fd_sc_hd__dlclkp_2 code_gate    (.CLK(CLK), .GATE(code_enable),    .GCLK(code_clock));     // sixteen loads
-    sky130_fd_sc_hd__dlclkp_2 mask_gate    (.CLK(CLK), .GATE(mask_enable),    .GCLK(mask_clock));     // sixteen loads
 
-    // Data registers
     always_ff @(posedge capture_clock or negedge RSTN) begin
         if (!RSTN) begin
             address <= '0;
@@ -125,29 +81,37 @@ module pt_seq (
         end
     end
 
-    always_ff @(posedge code_clock or negedge RSTN) begin
-        if (!RSTN) Q <= '0;
-        else       Q <= SA;
-    end
+    // Code and mask
+    // Reset latches instead of flip-flops, each open once a word: Q for the minus read's
+    // precharge cycle and M while DONE is high, when the columns hold their decisions and no
+    // amplifier fires. Latches that opened in the sense cycles drew their current from VDDV
+    // just as the amplifiers decided, and turned some decisions at a high common mode.
+    (* keep *) sky130_fd_sc_hd__nor3b_2 code_gate (.A(polarity), .B(precharge_b), .C_N(row_enable), .Y(code_enable));  // sixteen loads
+    (* keep *) sky130_fd_sc_hd__buf_2   mask_gate (.A(DONE), .X(mask_enable));  // sixteen loads, DONE kept light
+    assign agree = Q ~^ SA;
 
-    always_ff @(posedge mask_clock or negedge RSTN) begin
-        if (!RSTN) M <= '0;
-        else       M <= Q ~^ SA;
+    for (genvar i = 0; i < 16; i++) begin : data_latches
+        sky130_fd_sc_hd__dlrtp_1 code (.D(SA[i]),    .GATE(code_enable), .RESET_B(RSTN), .Q(Q[i]));
+        sky130_fd_sc_hd__dlrtp_1 mask (.D(agree[i]), .GATE(mask_enable), .RESET_B(RSTN), .Q(M[i]));
     end
 
     // Drivers of the analog nets
-    // PREB and SAE fan out to all sixteen columns (about 100 fF), the rest to about 20 fF.
-    (* keep *) sky130_fd_sc_hd__buf_8 preb_driver   (.A(precharge_b),  .X(PREB));
+    // Each is the smallest kit buffer that keeps its edge, since every read switches them.
+    // PREB fans out to sixteen columns' precharge and footer gates (about 100 fF) and takes
+    // 0.27 ns at tt. SAE stays buf_8, since decisions at a high common mode follow its edge
+    // (design failures log). ROW_EN and POL keep buf_4 for the row and tap settling at ss.
+    // ADDR and STEP_OUT move only when a request is accepted, a cycle ahead of ROW_EN.
+    (* keep *) sky130_fd_sc_hd__buf_6 preb_driver   (.A(precharge_b),  .X(PREB));
     (* keep *) sky130_fd_sc_hd__buf_8 sae_driver    (.A(sense_enable), .X(SAE));
     (* keep *) sky130_fd_sc_hd__buf_4 row_en_driver (.A(row_enable),   .X(ROW_EN));
     (* keep *) sky130_fd_sc_hd__buf_4 pol_driver    (.A(polarity),     .X(POL));
 
     for (genvar i = 0; i < 4; i++) begin : address_drivers
-        (* keep *) sky130_fd_sc_hd__buf_4 driver (.A(address[i]), .X(ADDR[i]));
+        (* keep *) sky130_fd_sc_hd__buf_2 driver (.A(address[i]), .X(ADDR[i]));
     end
 
     for (genvar i = 0; i < 2; i++) begin : step_drivers
-        (* keep *) sky130_fd_sc_hd__buf_4 driver (.A(step[i]), .X(STEP_OUT[i]));
+        (* keep *) sky130_fd_sc_hd__buf_2 driver (.A(step[i]), .X(STEP_OUT[i]));
     end
 
 endmodule

@@ -140,7 +140,9 @@ The leakage bench ramped the supplies from 0 V with PD high and averaged the cur
 ## Sequencer mapped to a cell the stock flow refuses
 The first synthesis of the sequencer with latches for Q and M (make netlist) built the mask enable, an AND with one inverted input, from sky130_fd_sc_hd__lpflow_isobufsrc_1. The stock flow's sky130hd platform lists every lpflow cell as don't-use, since they are meant for designs with several power domains, and rtl/synth.tcl maps with the whole Liberty file. The rework then instantiated its two latch enables as kit cells (and2_1 and and2b_1). The sequencer as it stands has no lpflow cell, but any change to it can bring one back until synthesis is given the flow's don't-use list.
 
-## Sequencer rework turned decisions at tt (open)
+## Sequencer rework turned decisions at tt
 The read at tt of the first energy rework (signoff sim, commit 1308533, schematic) counted 18 and 30 decisions against splits of 33 to 140 mV, at common modes of 1.28 to 1.62 V, where the design before it counted none. Its code and mask latches opened in the sense cycles, so sixteen latches switched and drew from VDDV just as the amplifiers decided, and SAE had moved to a buf_4 (0.21 ns from 10 to 90 % instead of 0.15 ns). The first six words of sample 1 were run again by hand from the same deck: 6 such decisions as committed, 2 with SAE on buf_8, and 3 with SAE and PREB both on buf_8. SAE's edge seemed to account for part of them, and the latches switching in the sense cycles for the rest. The second rework (commit 37fad49) opened the Q latches in the minus read's precharge cycle and the M latches while DONE is high, with SAE on buf_8 again. Its read at tt (signoff sim, both samples) still counted 13 and 2 such decisions, of either sign, at common modes of 1.48 to 1.70 V, though it drew only 0.871 and 0.866 pJ a bit.
 
 The first six words of sample 1 were then run by hand on four more netlists. The sequencer and bias as before counted none, and so did the old sequencer with the new bias, and the old sequencer with PREB on buf_6. The new sequencer counted 6 with the old bias, and 4 when its sense register was a dfrtp_4, which brought SAE back to its old timing (50 % at 0.424 ns, 0.146 ns from 10 to 90 %) but turned the decisions the other way. So the reworked sequencer moves something in the columns' environment that these runs do not isolate, and at tt the columns have no margin for it. The sequencer is back to the design before the rework, and the rework waits for a column that decides a high common mode with margin (see "Decisions against the split at the cold and skewed corners").
+
+Every one of these reads ran with the trapezoidal rule. With Gear integration (design failures log, "Decisions against the split at the cold and skewed corners") the read at tt of the rework of commit 37fad49, on the column sized for the drawn core's wiring, counted no error in either sample at 0.894 and 0.889 pJ a bit (signoff sim, schematic). The sequencer is the rework again.
