@@ -58,61 +58,61 @@ The sense edge comes two cycles (5 ns) after a row select and after a polarity f
 
 Each figure is the worst of the runs of that row at the corner. The decoder has two runs, one at each common mode, and its printed rows give both. Missed rows are in bold.
 
-At the four crossings 42 of 48 binding figures are met. The misses are column_kick at ss_cold_low, ff_hot_low, ff_high_rc, ss_low_rc; leakage at ss_cold_low, ss_low_rc.
+At the four crossings 44 of 48 binding figures are met. The misses are column_kick at ss_cold_low, ff_hot_low, ff_high_rc, ss_low_rc.
 
 ### column
 
 | Row | Pass | ss | ff | ss_cold_low | ff_hot_low | ff_high_rc | ss_low_rc |
 |---|---|---|---|---|---|---|---|
-| column_gain | at least 1.4 | 2.364 | 2.958 | 2.364 | 2.521 | 2.958 | 2.364 |
-| column_kick (mV) | at most 5 mV | **8.286 missed** | **10.84 missed** | **8.286 missed** | **9.597 missed** | **10.84 missed** | **8.286 missed** |
+| column_gain | at least 1.4 | 2.367 | 2.963 | 2.367 | 2.525 | 2.963 | 2.367 |
+| column_kick (mV) | at most 5 mV | **10.85 missed** | **12.16 missed** | **10.85 missed** | **10.92 missed** | **12.16 missed** | **10.85 missed** |
 | column_decisions | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| column_window_low (V) | printed | 0.6606 | 1.258 | 0.6606 | 0.942 | 1.258 | 0.6606 |
-| column_window_high (V) | printed | 1.613 | 1.947 | 1.613 | 1.592 | 1.947 | 1.613 |
-| column_decide (ns) | printed | 1.378 | 0.4021 | 1.378 | 0.5519 | 0.4021 | 1.378 |
+| column_window_low (V) | printed | 0.6605 | 1.258 | 0.6605 | 0.9419 | 1.258 | 0.6605 |
+| column_window_high (V) | printed | 1.612 | 1.947 | 1.612 | 1.592 | 1.947 | 1.612 |
+| column_decide (ns) | printed | 1.342 | 0.3915 | 1.342 | 0.5531 | 0.3915 | 1.342 |
 
 ### strong
 
 | Row | Pass | ss | ff | ss_cold_low | ff_hot_low | ff_high_rc | ss_low_rc |
 |---|---|---|---|---|---|---|---|
 | strong_cell (bits) | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| strong_cell_time (ns) | at most 1.9 ns | 0.9599 | 0.3621 | 0.9599 | 0.4829 | 0.3621 | 0.9599 |
+| strong_cell_time (ns) | at most 1.9 ns | 0.9189 | 0.3399 | 0.9189 | 0.4853 | 0.3399 | 0.9189 |
 
 ### bias
 
 | Row | Pass | ss | ff | ss_cold_low | ff_hot_low | ff_high_rc | ss_low_rc |
 |---|---|---|---|---|---|---|---|
-| bias_sense_step (%) | at most 5 % | 2.706 | 0.5403 | 2.679 | 0.6666 | 0.5626 | 2.685 |
-| bias_sense_level (mV) | printed | 9.279 | 5.314 | 9.569 | 5.383 | 5.071 | 9.901 |
-| bias_reference (uA) | at least 38 uA | 39.29 | 39.95 | 39.3 | 39.66 | 39.94 | 39.3 |
-| bias_wake (ns) | at most 200 ns | 150 | 90.18 | 133.9 | 106.4 | 114.5 | 118.7 |
+| bias_sense_step (%) | at most 5 % | 2.672 | 0.5377 | 2.644 | 0.6607 | 0.5595 | 2.651 |
+| bias_sense_level (mV) | printed | 9.104 | 5.293 | 9.391 | 5.326 | 5.049 | 9.718 |
+| bias_reference (uA) | at least 38 uA | 39.29 | 39.95 | 39.3 | 39.66 | 39.94 | 39.31 |
+| bias_wake (ns) | at most 200 ns | 150 | 90.35 | 134 | 106.5 | 114.7 | 118.8 |
 | bias_unit (mV) | printed | 10.35 | 8.363 | 9.119 | 9.678 | 11.07 | 7.826 |
 | bias_level (mV) | printed | 920.8 | 698.6 | 915.9 | 703.3 | 709.3 | 910.7 |
-| bias_settle (ns) | printed | 8.363 | 5.521 | 8.466 | 5.677 | 5.146 | 8.517 |
+| bias_settle (ns) | printed | 8.217 | 5.485 | 8.329 | 5.577 | 5.094 | 8.391 |
 
 ### decoder
 
 | Row | Pass | ss | ff | ss_cold_low | ff_hot_low | ff_high_rc | ss_low_rc |
 |---|---|---|---|---|---|---|---|
 | decoder_wrong_rows | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| decoder_settle (ns) | at most 2.5 ns | 1.485 | 0.984 | 1.485 | 1.174 | 0.984 | 1.485 |
-| decoder_release (ns) | printed | 0.5267 to 0.5667 | 0.3444 to 0.3644 | 0.5267 to 0.5667 | 0.4448 to 0.4748 | 0.3444 to 0.3644 | 0.5267 to 0.5667 |
-| decoder_deselected (mV) | printed | 0.5474 to 0.5474 | 0.4885 to 0.4891 | 0.5474 to 0.5474 | 0.4338 to 0.4342 | 0.4885 to 0.4891 | 0.5474 to 0.5474 |
+| decoder_settle (ns) | at most 2.5 ns | 1.485 | 0.9839 | 1.485 | 1.184 | 0.9839 | 1.485 |
+| decoder_release (ns) | printed | 0.5267 to 0.5567 | 0.3443 to 0.3643 | 0.5267 to 0.5567 | 0.4447 to 0.4747 | 0.3443 to 0.3643 | 0.5267 to 0.5567 |
+| decoder_deselected (mV) | printed | 0.5409 to 0.541 | 0.5027 to 0.5031 | 0.5409 to 0.541 | 0.4308 to 0.4314 | 0.5027 to 0.5031 | 0.5409 to 0.541 |
 
 ### power
 
 | Row | Pass | ss | ff | ss_cold_low | ff_hot_low | ff_high_rc | ss_low_rc |
 |---|---|---|---|---|---|---|---|
-| power_wake (ns) | at most 200 ns | 3.232 | 3.542 | 3.232 | 4.91 | 3.542 | 3.232 |
-| power_droop (mV) | printed | 44.13 | 47.48 | 44.13 | 52.32 | 47.48 | 44.13 |
-| power_droop_mean (mV) | printed | 12.88 | 16.8 | 12.88 | 22.45 | 16.8 | 12.88 |
+| power_wake (ns) | at most 200 ns | 3.229 | 3.541 | 3.229 | 4.908 | 3.541 | 3.229 |
+| power_droop (mV) | printed | 44.15 | 47.49 | 44.15 | 52.34 | 47.49 | 44.15 |
+| power_droop_mean (mV) | printed | 12.88 | 16.81 | 12.88 | 22.45 | 16.81 | 12.88 |
 | power_header_leakage (nA) | printed | 0.04363 | 0.8689 | 0.04363 | 0.5047 | 0.8689 | 0.04363 |
 
 ### leakage
 
 | Row | Pass | ss | ff | ss_cold_low | ff_hot_low | ff_high_rc | ss_low_rc |
 |---|---|---|---|---|---|---|---|
-| leakage (nA) | at most 100 nA | 150.9 | 65.13 | **138.7 missed** | 83.83 | 59.4 | **143.7 missed** |
+| leakage (nA) | at most 100 nA | 7.482 | 11.87 | 7.499 | 12.63 | 12.15 | 7.515 |
 
 ## Stability over twenty seeds
 
@@ -150,14 +150,12 @@ Both corners enroll the same die at typical, and the enrolled counts agree on al
 
 These misses stand in signoff/pending:
 
-- ss: column_kick 8.28605 mV (at most 5) at ss
-- ff: column_kick 10.8404 mV (at most 5) at ff
-- ss_cold_low: column_kick 8.28605 mV (at most 5) at ss_cold_low
-- ff_hot_low: column_kick 9.59666 mV (at most 5) at ff_hot_low
-- ff_high_rc: column_kick 10.8404 mV (at most 5) at ff_high_rc
-- ss_low_rc: column_kick 8.28605 mV (at most 5) at ss_low_rc
-- ss_cold_low: leakage 138.741 nA (at most 100) at ss_cold_low
-- ss_low_rc: leakage 143.671 nA (at most 100) at ss_low_rc
+- ss: column_kick 10.8476 mV (at most 5) at ss
+- ff: column_kick 12.162 mV (at most 5) at ff
+- ss_cold_low: column_kick 10.8476 mV (at most 5) at ss_cold_low
+- ff_hot_low: column_kick 10.9231 mV (at most 5) at ff_hot_low
+- ff_high_rc: column_kick 12.162 mV (at most 5) at ff_high_rc
+- ss_low_rc: column_kick 10.8476 mV (at most 5) at ss_low_rc
 
 Their pending rows give the cause where it is known:
 
@@ -170,12 +168,12 @@ Their pending rows give the cause where it is known:
 
 | Runs | Command | Commit |
 |---|---|---|
-| ss | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ss` (`make crossings`) | e849136 |
-| ff | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ff` (`make crossings`) | cde732e |
-| ss_cold_low | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ss_cold_low` (`make crossings`) | 547b1cc |
-| ff_hot_low | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ff_hot_low` (`make crossings`) | cde732e |
-| ff_high_rc | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ff_high_rc` (`make crossings`) | cde732e |
-| ss_low_rc | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ss_low_rc` (`make crossings`) | cde732e |
+| ss | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ss` (`make crossings`) | 5a8974f |
+| ff | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ff` (`make crossings`) | 5a8974f |
+| ss_cold_low | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ss_cold_low` (`make crossings`) | 5a8974f |
+| ff_hot_low | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ff_hot_low` (`make crossings`) | 5a8974f |
+| ff_high_rc | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ff_high_rc` (`make crossings`) | 5a8974f |
+| ss_low_rc | `signoff sim benches/crossings.toml column strong bias decoder power leakage --corner ss_low_rc` (`make crossings`) | 5a8974f |
 | stability ff | `signoff sim signoff/pipit_tag.toml stability --corner ff --samples 20` (`make stability-seeds`) | cde732e |
 | stability ss | `signoff sim signoff/pipit_tag.toml stability --corner ss,ff --samples 20` (`make stability-seeds` as it stood then), stopped once the twenty ss seeds were done | 4e4312c |
 
