@@ -100,8 +100,8 @@ The plan was reviewed twice by reading and hand calculation against the requirem
    * - R14
      - The energy budget did not close, because the cells conducted from E1 to E7.
      - Degrades
-     - The footer cuts the cell current during both precharges and while the amplifier decides.
-     - energy at tt. The split by block is later work.
+     - The footer cuts the cell current during both precharges and while the amplifier decides. The sequencer's control registers became its state, and code and mask moved to latches.
+     - energy at tt, and the split by block in "Read energy by block", section "The split", from one block testbench each.
    * - R15
      - A weak cell's gain at SAE is set by its develop time, about gm·T/C, and the first cut's amplifier offset was too large for it.
      - Degrades

@@ -53,7 +53,7 @@ The reworked macro read at 0.889 and 0.882 pJ a bit (1308533) and 0.871 and 0.86
 
 ### pt_bias
 
-The eight inverters that drive the NMOS tap switches were three times minimum size, and each drives only two 1 um NMOS gates. They are now minimum size, since every read flips two of them. energy_rows puts the bias logic at 0.018 pJ a bit instead of 0.021 (b97c91d against f210fa4). The read with this bias and the sequencer as it stands (b97c91d) counted no error at tt.
+The eight inverters that drive the NMOS tap switches are three times minimum size, and each drives only two 1 um NMOS gates. At minimum size energy_rows put the bias logic at 0.018 pJ a bit instead of 0.021 (b97c91d against f210fa4), and the read at tt counted no error. But in the CI run of commit 332b92b the minus read of word 11 at ss (sample 1) took its gate split 5.2 % off the string's, against the read judge's 5 %, where the old inverters had left 4.8 % in the CI run before. The inverters are back at three times minimum, since they saved only 0.003 pJ a bit, so the Gear reads of 3b542fc in the tables above ran with the smaller inverters.
 
 ### pt_decoder and pt_power
 

@@ -146,3 +146,5 @@ The read at tt of the first energy rework (signoff sim, commit 1308533, schemati
 The first six words of sample 1 were then run by hand on four more netlists. The sequencer and bias as before counted none, and so did the old sequencer with the new bias, and the old sequencer with PREB on buf_6. The new sequencer counted 6 with the old bias, and 4 when its sense register was a dfrtp_4, which brought SAE back to its old timing (50 % at 0.424 ns, 0.146 ns from 10 to 90 %) but turned the decisions the other way. So the reworked sequencer moves something in the columns' environment that these runs do not isolate, and at tt the columns have no margin for it. The sequencer is back to the design before the rework, and the rework waits for a column that decides a high common mode with margin (see "Decisions against the split at the cold and skewed corners").
 
 Every one of these reads ran with the trapezoidal rule. With Gear integration (design failures log, "Decisions against the split at the cold and skewed corners") the read at tt of the rework of commit 37fad49, on the column sized for the drawn core's wiring, counted no error in either sample at 0.894 and 0.889 pJ a bit (signoff sim, schematic). The sequencer is the rework again.
+## Tap decode inverters made minimum size
+To save read energy the eight inverters that drive the bias string's NMOS tap switches were cut to minimum size, which energy_rows put at 0.003 pJ a bit. The CI run of commit 332b92b then counted one error at ss, sample 1: the minus read of word 11 took its gate split 5.2 % off the string's own 2k·u, against the 5 % that the read judge allows. The same read had 4.8 % in the CI run before with the larger inverters, so the polarity flip at ss has little margin in any case. The inverters are three times minimum again.
