@@ -147,4 +147,4 @@ The first six words of sample 1 were then run by hand on four more netlists. The
 
 Every one of these reads ran with the trapezoidal rule. With Gear integration (design failures log, "Decisions against the split at the cold and skewed corners") the read at tt of the rework of commit 37fad49, on the column sized for the drawn core's wiring, counted no error in either sample at 0.894 and 0.889 pJ a bit (signoff sim, schematic). The sequencer is the rework again.
 ## Tap decode inverters made minimum size
-To save read energy the eight inverters that drive the bias string's NMOS tap switches were cut to minimum size, which energy_rows put at 0.003 pJ a bit. The CI run of commit 332b92b then counted one error at ss, sample 1: the minus read of word 11 took its gate split 5.2 % off the string's own 2k·u, against the 5 % that the read judge allows. The same read had 4.8 % in the CI run before with the larger inverters, so the polarity flip at ss has little margin in any case. The inverters are three times minimum again.
+To save read energy the eight inverters that drive the bias string's NMOS tap switches were cut to minimum size, which energy_rows put at 0.003 pJ a bit. The CI run of commit 332b92b then counted one error at ss, sample 1: the minus read of word 11 took its gate split 5.2 % off the string's own 2k·u, against the 5 % that the read judge allows. The same read had 4.8 % in the CI run before with the larger inverters, so the polarity flip at ss has little margin in any case. The inverters are three times minimum again, but the CI run of commit 5d2a79c with them still read 5.2 % there, so the inverters were not the cause. The rest of what changed between the two CI runs (Gear integration, the sequencer rework and the column's larger local clock) has not been separated yet, and the read row stays open on this one read.
