@@ -28,17 +28,17 @@ The whole macro is hand-written SPICE at transistor level, and the sequencer is 
 
 Each column's two bitlines are precharged to VDDV while PREB is low, and the cells stay off because their common source line is footed. When PREB rises the addressed pair pulls its bitlines down for one cycle, and the footer opens again as SAE rises, so the split is frozen while the amplifier decides. A weak cell integrates its current on about 35 fF and never turns the loads on, so its gain at SAE is roughly gm·T/C. A strong cell turns on the diode-connected lvt loads, and their cross-coupled pair (0.7 of the diodes) keeps the differential impedance high while the diodes hold the common mode up. The StrongARM has a 4/0.5 um lvt input pair and runs from a local two-inverter copy of SAE, so its resets release as its tail fires whatever the slope of the shared SAE line. The local clock's reset side and the set-reset latch are twice the minimum, for the 10 to 15 fF of wiring that each of their nets carries in the drawn core.
 
-The column bench (benches/column.sp) reads one column with its sixteen cells at 400 MHz, first with -10 mV and then with +10 mV across the driven pair, whose average threshold is shifted from -160 to +160 mV in 40 mV steps (4 sigma of the pair average either way). Its figures, from the CI run at each corner on the schematic without mismatch:
+The column bench (benches/column.sp) reads one column with its sixteen cells at 400 MHz, first with -10 mV and then with +10 mV across the driven pair, whose average threshold is shifted from -160 to +160 mV in 40 mV steps (4 sigma of the pair average either way). Its figures, from the CI run of commit 332b92b at each corner on the schematic without mismatch:
 
 | Corner | Common mode at SAE, every shift | Within 120 mV | Gain at SAE, 80 mV weak | 120 mV weak | Kick at the decision | Slowest decision |
 |---|---|---|---|---|---|---|
-| tt | 0.98 to 1.78 V | 1.03 to 1.73 V | 2.71 | 1.66 | 10.9 mV | 0.56 ns |
-| ss | 0.66 to 1.61 V | 0.72 to 1.57 V | 2.36 | 1.31 | 8.3 mV | 1.38 ns |
-| ff | 1.26 to 1.95 V | 1.31 to 1.88 V | 2.96 | 1.96 | 10.8 mV | 0.40 ns |
-| sf | 0.78 to 1.59 V | 0.84 to 1.54 V | 2.48 | 1.61 | 12.3 mV | 0.72 ns |
-| fs | 1.16 to 1.98 V | 1.21 to 1.93 V | 2.97 | 1.66 | 11.4 mV | 0.46 ns |
+| tt | 0.98 to 1.78 V | 1.03 to 1.73 V | 2.72 | 1.66 | 10.3 mV | 0.54 ns |
+| ss | 0.66 to 1.61 V | 0.72 to 1.57 V | 2.37 | 1.31 | 10.8 mV | 1.34 ns |
+| ff | 1.26 to 1.95 V | 1.31 to 1.88 V | 2.96 | 1.96 | 12.2 mV | 0.39 ns |
+| sf | 0.78 to 1.59 V | 0.84 to 1.54 V | 2.48 | 1.61 | 11.3 mV | 0.72 ns |
+| fs | 1.16 to 1.98 V | 1.21 to 1.93 V | 2.97 | 1.66 | 9.2 mV | 0.42 ns |
 
-The kick is the change of the split, at the moment the latch decides, against a twin column whose amplifier never fires. It is over its 5 mV budget, because the input pair's channels take charge from floating bitlines (design failures log, "Bitline kick above its budget"). The read judge holds every column's common mode at SAE to the first window and each read's mean to the second.
+The kick is the change of the split, at the moment the latch decides, against a twin column whose amplifier never fires. It is over its 5 mV budget. Halving the input pair cut it by less than a fifth, so most of it is not the input pair's channel charge, and it is largest for strong cells, where the loads conduct (design failures log, "Bitline kick above its budget"). The read judge holds every column's common mode at SAE to the first window and each read's mean to the second.
 
 ## Layout
 
@@ -68,46 +68,53 @@ The macro's configuration still simulates the core's schematic, which has no wir
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads. The figures come from the CI run of 2026-12-21 on a clean clone of the reworked column (signoff, two mismatch samples where the row has them). No layout exists yet, so rows that the specification sets on the extracted array are measured on the schematic here.
+The figures below come from the CI run of commit 332b92b on a clean clone (signoff, two mismatch samples where the row has them). The commits after it put the bias string's tap inverters back at three times minimum and listed the read row as open again. The macro's rows are simulated on the schematic, with junction areas but no wire loads inside pt_core (section "Layout"), and core_read on the extracted core. Every bench integrates with Gear, because the trapezoidal rule rang through the StrongARM's regeneration at the read's step sizes and decided against clear splits at ss, sf and fs (design failures log, "Decisions against the split at the cold and skewed corners").
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| read_tt, wrong bits and rows at tt | 0 | 0 | both tt samples | schematic | met |
-| read, at every corner | 0 | 22 | ss, sample 1 | schematic | missed (pending) |
+| read_tt, wrong bits and rows at tt | 0 | 0 | tt, sample 1 | schematic | met |
+| read, at every corner | 0 | 1 | ss, sample 1 | schematic | missed (pending) |
 | stable_flips, bits stable at tt that change at a corner | 0 | 0 | every corner and sample | schematic | met |
-| stable_fraction at step 2 | at least 0.5 | 0.668 | tt, sample 2 | schematic | met |
-| sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.052 | fs, sample 1 | schematic | met |
-| access, address to code and mask | at most 25 ns | 19.62 ns | ss, sample 2 | schematic | met |
-| energy, both reads of a bit | at most 1 pJ | 0.993 pJ | tt, sample 1 | schematic | met |
-| leakage in power-down, reference connected | at most 100 nA | 65.1 nA | ff, 85 C, 1.98 V | schematic | met |
+| stable_fraction at step 2 | at least 0.5 | 0.680 | tt, sample 2 | schematic | met |
+| sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.049 | ff, sample 1 | schematic | met |
+| access, address to code and mask | at most 25 ns | 20.20 ns | ss, sample 1 | schematic | met |
+| energy, both reads of a bit | at most 1 pJ | 0.894 pJ | tt, sample 1 | schematic | met |
+| leakage in power-down, reference connected | at most 100 nA | 11.0 nA | ff, 85 C, 1.98 V | schematic | met |
 | id_fail | at most 1e-6 | | | model | not built |
 | flip_agreement | at most 15 % | | | model | not built |
 | seq_bench, seq_reset | 0 | | | logic | not built |
 | flow_violations, flow slack | 0, at least 0 ns | | | logic | not built |
+| core_read, the core alone (pt_core) | 0 | 3 | ss, sample 1 | extracted | missed (pending) |
 | strong_cell (project row) | 0 | 0 | every corner | schematic | met |
-| strong_cell_time (project row) | at most 1.9 ns | 0.96 ns | ss | schematic | met |
-| sa_offset_weak, driven cells 80 mV weak (project row) | at most 0.2 | 0.139 | ss, sample 1 | schematic | met |
-| sa_offset_strong, driven cells 80 mV strong (project row) | at most 0.2 | 0.048 | fs, sample 2 | schematic | met |
-| column_gain, 80 mV weak (project row) | at least 1.4 | 2.36 | ss | schematic | met |
-| column_kick (project row) | at most 5 mV | 12.3 mV | sf | schematic | missed (pending) |
+| strong_cell_time (project row) | at most 1.9 ns | 0.92 ns | ss | schematic | met |
+| sa_offset_weak, driven cells 80 mV weak (project row) | at most 0.2 | 0.135 | ss, sample 1 | schematic | met |
+| sa_offset_strong, driven cells 80 mV strong (project row) | at most 0.2 | 0.049 | fs, sample 2 | schematic | met |
+| column_gain, 80 mV weak (project row) | at least 1.4 | 2.37 | ss | schematic | met |
+| column_kick (project row) | at most 5 mV | 12.2 mV | ff | schematic | missed (pending) |
 | column_decisions (project row) | 0 | 0 | every corner | schematic | met |
-| access_stretch | at most 10 ns | 19.62 ns | ss, sample 2 | schematic | unmet, gates nothing |
-| energy_stretch | at most 0.4 pJ | 0.993 pJ | tt, sample 1 | schematic | unmet, gates nothing |
+| row_polarity, two words of row gates (project row) | 0 | 0 | tt | schematic | met |
+| access_stretch | at most 10 ns | 20.20 ns | ss, sample 1 | schematic | unmet, gates nothing |
+| energy_stretch | at most 0.4 pJ | 0.894 pJ | tt, sample 1 | schematic | unmet, gates nothing |
 
-The read at tt and ff has no error in either sample, and no read at any corner has an output, row or common-mode error. At ss, sf and fs the StrongARM still decides against a clear split on a few weak cells (22 and 13 decisions at ss, 0 and 2 at sf, 1 and 5 at fs), always at a common mode within 0.25 V of VDD. The saved internal nodes show the cause, and the failures log records it with the fix to try next. The read judge excludes decisions within three sigmas of the amplifier's own offset (10.2 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv), which left 30 to 52 decisions of 512 out per read in the CI run.
+The read counts no decision, output or common-mode error at any corner (errors a sample: tt 0 and 0, ss 1 and 0, ff 0 and 0, sf 0 and 0, fs 0 and 0). The one error at ss is a row-gate split 5.2 % off the string's own, against the judge's 5 %, on the minus read of word 11. The read judge excludes decisions within three sigmas of the amplifier's own offset (10.2 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv). The energy is split by block in "Read energy by block" (doc/energy.md). The core bench on the extracted core counts tt 0 and 0, ss 3 and 1, ff 0 and 0, sf 0 and 0, fs 1 and 0 errors at tt, ss, ff, sf and fs, samples 1 and 2, where the slowest decisions at ss settle after the bench samples them. The planted faults (POL stuck through row_polarity, and a cell's gates swapped in the layout through LVS) are both caught.
 
 The stability row rests on one seed drawing the same cell thresholds at every corner. The record "One seed, one die" in doc/ shows it, and every stability run checks it again. The offset deck, run once under plain ngspice, drew other thresholds than under signoff, whose start-up file sets ngspice's HSPICE compatibility mode. So `make demo` with seed 1 need not read the same die as signoff's sample 1.
+
+The crossings of the ranges (`make crossings`, `make stability-seeds`) are recorded in "pipit-tag at the crossings of its ranges" (doc/crossings.md). Every block holds at every crossing but for the kick, and twenty seeds at ss and at ff flip no bit.
 
 Time of one run on one thread, as the CI run took it with eight runs at a time on eight cores:
 
 | Bench | Time per run | Budget |
 |---|---|---|
-| read | 17.5 min (tt, ff, sf) to 22.5 min (ss, fs) | 10 min |
-| stability | about 8 min (two passes) | 4 min |
-| offset | about 3 min (three searches) | 2 min |
-| leakage | 1.3 min | 2 min |
-| column | about 35 s | |
-| strong | about 2 s | |
+| read | 16.9 to 19.8 min | 10 min |
+| stability | 7.0 to 9.4 min (two passes) | 4 min |
+| offset | 2.4 to 4.0 min (three searches) | 2 min |
+| core (extracted core, pt_core) | 1.0 to 1.4 min | |
+| polarity | 1.8 min | |
+| leakage | 1.4 min | 2 min |
+| column | 0.6 min | |
+
+The read misses its 10-minute budget. One run at tt (seed 1, the design of commit 15bceb1 with the trapezoidal rule, signoff's deck run alone under ngspice with `rusage all`, other runs sharing the machine) took 711 s: 36 s to load (26 s of it expanding the kit's subcircuits, whose models are copied into each of about 3,300 devices, hence 2.4 GB), 48 s for the 168 ns wake-up (727 steps, 2,430 iterations) and 627 s for the sixteen words (5,352 steps, 32,568 iterations). Device evaluation took 76 % of the analysis, factoring 13 % and solving 3 %. The same deck with Gear needed 41,216 iterations over 8,070 steps (985 rejected), 18 % more iterations. The sequencer rework's 82 cells in place of 97 took the CI's reads from 17.5 to 22.5 minutes down to the times above. Cutting further needs fewer devices in the sequencer or fewer cycles a word.
 
 ## Running it
 
@@ -119,7 +126,7 @@ The tests of the project's own measurement code:
 
     make test
 
-which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last two runs on clean clones took 52 and 46 minutes on 8 cores, against an aim of 30, because one whole-macro read takes 17.5 to 22.5 minutes and the rows and the planted fault need twelve of them. It signs off eight runs at a time, since a read holds 2.4 GB.
+which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist and the core's layout from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run on a clean clone (commit 332b92b) took 44 minutes on 8 cores, against an aim of 30 minutes, because the rows need ten whole-macro reads. It signs off eight runs at a time, since a read holds 2.4 GB.
 
 ## Sign-off
 
@@ -131,8 +138,9 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 
 | Key | Reason |
 |---|---|
-| pipit_tag:spec:read | decisions against the bitline split at ss (22 and 13), sf (0 and 2) and fs (1 and 5) in the CI run of the reworked column (schematic), none at tt and ff. Each is against a split of 31 to 166 mV at a common mode within 0.1 to 0.25 V of VDD. The saved nodes at ss show the latch NMOS drawing their channel charge from the opposite output while X falls fast, before they conduct; design failures log, section on the cold and skewed corners |
-| pipit_tag:spec:column_kick | 8.3 to 12.3 mV over the corners in the CI run (column bench, schematic) against 5 mV: the input pair's channels take charge from floating bitlines as it turns on, and a tail biased from the replicas did not cut it |
+| pipit_tag:spec:read | 1 error at ss, sample 1, in the CI runs of commits 332b92b and 5d2a79c (schematic, Gear): the minus read of word 11 took its row's gate split 5.2 % off the string's own, against the read judge's 5 %, where the CI run before the column and sequencer changes had 4.8 %. No decision, output or common-mode error at any corner; every other read meets the row. The polarity flip at ss leaves the string's taps with little margin; design failures log, section on the tap decode inverters |
+| pipit_tag:spec:column_kick | 9.2 to 12.2 mV over the corners (column bench, schematic, CI run of commit 332b92b) against 5 mV. Two attempts left it over: a tail biased from the replicas, and an input pair of half the width (11.0 to 9.3 mV at tt), so most of it is not the input pair's channel charge. It is largest for strong cells, where the loads conduct; design failures log, section on the bitline kick |
+| pt_core:spec:core_read | 3 and 1 errors at ss and 1 and 0 at fs in the core bench on the extracted core (CI run of commit 332b92b, Gear), none at tt, ff and sf. The errors at ss are decisions on splits of 8 to 27 mV whose SA settles 2.23 to 2.41 ns after SAE, against its sample at 2.18 ns, and one read left between the rails. Three attempts are recorded in the design failures log, section on the StrongARM reset at ss |
 | pipit_tag:spec:id_fail | the Python model of the screen is not built yet. It must draw both thresholds of each cell, scale the column offset and noise by the gain at their mean, and carry the strong-pair term of the strong_cell bench |
 | pipit_tag:spec:flip_agreement | the flip bench and the model it compares are not built yet |
 | pipit_tag:spec:seq_bench | the self-checking sequencer bench around the model is not built yet |
@@ -140,19 +148,16 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 | pipit_tag:spec:flow_violations | the sequencer has not been taken through the stock OpenROAD flow yet |
 | pipit_tag:spec:flow_slack_slow | the sequencer has not been taken through the stock OpenROAD flow yet |
 | pipit_tag:spec:flow_slack_fast | the sequencer has not been taken through the stock OpenROAD flow yet |
-| pt_core_layout | the Magic Tcl layout of the 16 x 16 array with its columns is not drawn, so DRC, LVS and the extracted rows (stable_flips, access) are judged on the schematic |
-| pt_core_configuration | signoff/pt_core.toml of kind analog, with its locked limits, comes with the layout |
+| macro_extracted_core | the macro's rows still simulate pt_core's schematic, which has no wire loads since LVS compares it with the drawn core, so stable_flips and access, which the specification sets on the extracted array, are judged on the schematic. With pt_core from its layout the read at tt (signoff sim, trapezoidal integration) counted 46 and 66 errors (SA outputs late or between the rails when sampled) and 1.69 to 1.71 pJ a bit, against none and 0.99 pJ on the schematic. The drawn core carries 5.5 pF of wiring at a column pitch of 23.5 um; design failures log, section on the macro read on the extracted core |
 | screen_model | the Python model with its pytest tests, fed by block benches at the same corner and a .noise estimate, is not built yet |
 | sequencer_bench | the sequencer's committed bench and reset test are not built yet |
 | sequencer_flow | the short script that runs the stock flow on the sequencer is not written yet |
 | datasheet | the datasheet and its plots are not written yet |
-| fault_layout | the planted layout fault comes with the layout |
 | fault_logic | the planted logic fault comes with the sequencer's bench |
 | fault_model_circuit | the planted circuit fault that moves a model figure comes with the model |
-| energy_groups | the read bench prints the total read energy only; its split by supply group is not built |
 | slow_clock_read | one read at 10 MHz at ss, outside CI, has not been run |
-| crossings | the shortest bench of each block has not been run at the crossings of the ranges (slow and cold at low supply, fast and hot at low supply, passives against transistors) |
+| read_cpu | one read took 711 s alone (trapezoidal rule, before the sequencer rework) and takes 17 to 20 minutes in CI with eight runs at a time, against a budget of 10 minutes a run. Device evaluation of about 3,300 transistors dominates; README, section on results |
 
 ## Other tools and packages
 
-ngspice 45, Yosys with read_slang, Icarus Verilog and the SKY130 kit under $PDK_ROOT are used where they lie on this machine. pytest and numpy come from PyPI.
+ngspice 45, Yosys with read_slang, Magic, Icarus Verilog and the SKY130 kit under $PDK_ROOT are used where they lie on this machine, and the drawn core's figure is made with KLayout's Python module ($PYTHON_EXE). pytest and numpy come from PyPI.
