@@ -47,7 +47,7 @@ CLDONE done 0 5f
 .meas tran reference_current avg i(viref) from=3.5u to=4u
 * source currents flow into the + node, so the supply's is negative and the ammeter's positive
 .meas tran pd_na param='(reference_current - supply_current) * 1e9'
-* the same 1 us earlier, to show that the current has settled
+* the same 1 us earlier, to show how far the current still falls
 .meas tran earlier_supply avg i(vvdd) from=2.5u to=3u
 .meas tran earlier_reference avg i(viref) from=2.5u to=3u
 .meas tran earlier_na param='(earlier_reference - earlier_supply) * 1e9'
