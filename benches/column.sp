@@ -60,9 +60,12 @@ XCELL12 blp bln 0 0 cs 0 pt_cell
 XCELL13 blp bln 0 0 cs 0 pt_cell
 XCELL14 blp bln 0 0 cs 0 pt_cell
 XCELL15 blp bln 0 0 cs 0 pt_cell
-CWP blp 0 10f
-CWN bln 0 10f
-CWS cs 0 10f
+* wiring of the drawn core's column: 30 fF a bitline, 1 fF of it to PREB, and 23 fF on the source line
+CWP blp 0 29f
+CWN bln 0 29f
+CKP blp preb 1f
+CKN bln preb 1f
+CWS cs 0 23f
 XCOL blp bln cs preb sae out vdd vdd 0 pt_column
 CL out 0 5f
 .ends column_case

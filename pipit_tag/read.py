@@ -32,16 +32,17 @@ class Window:
             raise ValueError(f"{self} is not a window: the mean's range must sit inside the column's")
 
 
-# From the column bench in the CI run (schematic, no mismatch): a column over the driven pair's
-# threshold shifts of -160 to +160 mV (window_low, window_high), and the mean over -120 to +120 mV
-# (window3_low, window3_high). A missing reference current leaves every bitline at VDDV, which only
-# the mean can tell from a column with a very weak cell. Refreshed whenever the column changes.
+# From the column bench (schematic, no mismatch, the drawn core's wiring as estimates): a column over
+# the driven pair's threshold shifts of -160 to +160 mV (window_low, window_high), and the mean over
+# -120 to +120 mV (window3_low, window3_high). A missing reference current leaves every bitline at
+# VDDV, which only the mean can tell from a column with a very weak cell. Refreshed whenever the
+# column or its wiring changes.
 WINDOWS = {
-    "tt": Window(0.9767, 1.7847, 1.0317, 1.7318),
-    "ss": Window(0.6606, 1.6128, 0.7241, 1.5726),
-    "ff": Window(1.2584, 1.9467, 1.3116, 1.8810),
-    "sf": Window(0.7795, 1.5904, 0.8422, 1.5376),
-    "fs": Window(1.1620, 1.9798, 1.2116, 1.9286),
+    "tt": Window(1.0810, 1.8269, 1.1825, 1.7954),
+    "ss": Window(0.8351, 1.6483, 0.9787, 1.6233),
+    "ff": Window(1.3126, 1.9997, 1.3889, 1.9607),
+    "sf": Window(0.9367, 1.6353, 1.0467, 1.6037),
+    "fs": Window(1.2142, 2.0194, 1.3015, 1.9888),
 }
 
 

@@ -319,9 +319,11 @@ def test_corner_windows():
     with open(ROOT / "signoff/pipit_tag.limits.toml", "rb") as stream:
         corners = {entry["name"]: entry["vdd"] for entry in tomllib.load(stream)["corner"]}
     assert set(read.WINDOWS) == set(corners)
-    for name, vdd in corners.items():
-        # a missing reference current leaves the bitlines at the supply, which the mean must reject
-        assert read.corner_window(name).mean_high < vdd
+    for name in corners:
+        # Without the reference current every column sits where the weakest pair does, at the top of the
+        # window, which PREB's rising edge lifts above VDDV. The mean must reject that.
+        window = read.corner_window(name)
+        assert window.mean_high < window.high - 0.02
     for name in ("typ", "TT", "", None):
         with pytest.raises(ValueError, match="corner"):
             read.corner_window(name)

@@ -101,6 +101,18 @@ When the input pair turns on its channels take charge from the bitlines, which f
 
 Two attempts have not brought it under 5 mV. A tail biased from the replicas is described above. An input pair of half the width (2/0.5 um, column bench with Gear integration, not kept) cut the worst kick only from 11.0 to 9.3 mV at tt and from 8.3 to 6.5 mV at ss, so most of it is not the input pair's channel charge. The kick is largest for strong cells (the pair shifted 120 to 160 mV strong, common mode 1.0 V at tt), where the loads conduct. Two other twins were tried to separate the amplifier from the loads. Measured against the same column's own split at SAE it is 7 to 14 mV, and against a twin whose cells stop by their gates as SAE rises it is 12 to 17 mV, at the five corners. Both include the loads' own pull on the split, so none of the three figures isolates the amplifier's part.
 
+A third attempt cancelled the input pair's drain coupling with two dummies, an lvt NMOS on each bitline whose drain and source sit on the far side's X node (XCP on BLN to X2, XCN on BLP to X1). The column bench was run at the five corners with the bitlines and source line loaded as the drawn core loads them (36, 36 and 28 fF instead of 10 fF each), signed kicks in mV over the pair's shifts from -160 to +160 mV:
+
+| Dummies | tt | ss | ff | sf | fs | Worst |
+|---|---|---|---|---|---|---|
+| none | -0.4 to +5.2 | -4.1 to +4.4 | +3.4 to +7.6 | +0.8 to +5.0 | -3.3 to +4.3 | 7.7 |
+| 0.5/0.5 um | -3.4 to +3.3 | -6.1 to +1.7 | 0.3 to 3.4 (abs) | 0.1 to 3.5 (abs) | -6.1 to +3.0 | 6.1 |
+| 1/0.5 um | 6.6 (abs) | 8.4 (abs) | 3.5 (abs) | 5.2 (abs) | 9.2 (abs) | 9.2 |
+
+The kick changes sign with the pair's shift, and its shape moves with temperature: at 85 C every case kicks positive, while at -40 C the slightly strong pairs (-80 to -40 mV) kick negative by up to 4 mV and the strong ones positive. A fixed cancellation moves every case by nearly the same amount, so it cannot bring both the hot strong case and the cold middle case within 5 mV. The dummies were not kept, since their gate charge also lowers the gain at SAE by 1 to 2 %. The quiet twin of the same runs (a copy of the column whose tail stays off, fed the same SAE, so that its footer cuts the cells at the same time) gave 10.9 mV at tt against 10.3 mV for the bench's own twin (both with the earlier 10 fF estimates), so the footer's cut is not part of the kick.
+
+With the column bench's loads taken from the redrawn core (see "Column bench loaded with 10 fF" below) the kick is 4.95 to 8.36 mV over the corners, worst at ff for the strong pairs. Three attempts have left the row missed, so it stays pending with that figure.
+
 ## Read energy over its limit
 The read bench (standalone, schematic, tt, seed 1) draws 134.5 pC from VDD and 12.5 pC through IREF over one pass, 1.03 pJ a bit against the limit of 1 pJ. The sequencer alone draws 3.70 pC a word at 400 MHz (its own ngspice bench at tt), 0.42 pJ a bit against its 0.25 budget, and a column draws 0.29 pC a word (column bench at tt). An equaliser without precharge pull-ups saved 3 %, but the offset bench's ratio at tt rose from 0.07 to 0.12 to 0.15 to 0.16, so it was reverted.
 
@@ -148,3 +160,6 @@ The first six words of sample 1 were then run by hand on four more netlists. The
 Every one of these reads ran with the trapezoidal rule. With Gear integration (design failures log, "Decisions against the split at the cold and skewed corners") the read at tt of the rework of commit 37fad49, on the column sized for the drawn core's wiring, counted no error in either sample at 0.894 and 0.889 pJ a bit (signoff sim, schematic). The sequencer is the rework again.
 ## Tap decode inverters made minimum size
 To save read energy the eight inverters that drive the bias string's NMOS tap switches were cut to minimum size, which energy_rows put at 0.003 pJ a bit. The CI run of commit 332b92b then counted one error at ss, sample 1: the minus read of word 11 took its gate split 5.2 % off the string's own 2k·u, against the 5 % that the read judge allows. The same read had 4.8 % in the CI run before with the larger inverters, so the polarity flip at ss has little margin in any case. The inverters are three times minimum again, but the CI run of commit 5d2a79c with them still read 5.2 % there, so the inverters were not the cause. The rest of what changed between the two CI runs (Gear integration, the sequencer rework and the column's larger local clock) has not been separated yet, and the read row stays open on this one read.
+
+## Column bench loaded with 10 fF
+The column and strong benches loaded each bitline and the source line with 10 fF of estimated wiring. The drawn core carries about 30 fF on each bitline, of which 1 fF runs beside PREB, and 23 fF on the source line (pt_core extracted by `signoff run signoff/pt_core.toml --only pex`, summing each net's capacitors). The macro's read at tt on the extracted core then counted 6 common modes above the window in sample 2, up to 1.801 V against a top of 1.785 V, with every decision and output right. PREB's rising edge lifts bitlines that the cells hardly pull above VDDV, and the heavier bitlines drop less by SAE. With the drawn core's loads the column bench (signoff sim, schematic, five corners) puts the top of the window 42 to 72 mV higher, and the gain of a pair 80 mV weak falls from 2.37 to 1.50 at ss, still above 1.4. Both benches now carry the drawn core's wiring, and the read judge's windows come from that run. The mean window's top now lies above VDD at ss (1.623 V at 1.62 V), so its unit test checks it against the top of the column window instead, which a read without reference current reaches.
