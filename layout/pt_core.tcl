@@ -71,15 +71,16 @@ proc mcon {x y} {
     centred mcon $x $y 0.17 0.17
 }
 
-# one generated device per model and size, with its terminals read back from the .mag
-proc device {model w l} {
+# one generated device per model, size and gate side, with its terminals read back from the .mag
+proc device {model w l {gates down}} {
     set name [string map {. p} "[string range $model 14 end]_w${w}_l${l}"]
+    if {$gates eq "up"} {append name _up}
     if {[info exists ::shape($name)]} {return $name}
     load $name
     # the generators read the box in internal units
     units internal
     box values 0 0 0 0
-    set parameters [dict merge [sky130::${model}_defaults] [list w $w l $l guard 0 topc 0 botc 1]]
+    set parameters [dict merge [sky130::${model}_defaults] [list w $w l $l guard 0 topc [expr {$gates eq "up"}] botc [expr {$gates ne "up"}]]]
     sky130::${model}_draw $parameters
     units microns
     select top cell
@@ -109,7 +110,7 @@ proc device {model w l} {
         bbox $bbox \
         west [expr {($wx1 + $wx2) / 2}] east [expr {($ex1 + $ex2) / 2}] \
         sd_low $wy1 sd_high $wy2 \
-        gate_x [expr {($gx1 + $gx2) / 2}] gate_y [expr {($gy1 + $gy2) / 2}] gate_low [expr {$gy1 - 0.06}] \
+        gate_x [expr {($gx1 + $gx2) / 2}] gate_y [expr {($gy1 + $gy2) / 2}] gate_low [expr {$gy1 - 0.06}] gate_high [expr {$gy2 + 0.06}] \
         left [expr {$wx1 - 0.06}] right [expr {$ex2 + 0.06}] \
         bottom [expr {$wy1 - 0.06}] top [expr {$wy2 + 0.06}]]
     return $name
@@ -216,98 +217,94 @@ proc tap_strip {diffusion contact y width {inset 0}} {
 
 # ---------------------------------------------------------------- column
 
-# Each device row has a channel of horizontal metal2 tracks below it for the gates and
-# one above it for sources and drains. A terminal reaches its net's track on a straight
-# metal1 stub, and nets that span channels run on vertical metal3 spines.
-
-# Each row: device type, tap net, devices as {label model size west gate east} (label - leaves
-# that device's room empty),
-# gate tracks from the bottom, source and drain tracks from the bottom. Starred nets
-# run the whole width of the tile and join the neighbouring columns.
-# Track and spine order keeps the pairs mirrored: OUT1 and OUT2, X1 and X2, and the
-# bitlines see the same neighbours, because a clock or an output next to only one of
-# them showed up as a 30 to 40 mV offset in the extracted core. The set-reset latch and
-# its buffer have a PMOS row of their own above their NMOS, device over device, since
-# the latch nets routed across the whole tile delayed SA past its sample at ss. The local
-# clock inverters sit together beside their spines: routed across the tile, SAEB and CLK
-# reset the StrongARM so late at ss that the reset kicked the next read's bitlines above VDD.
-# For the same reason SAEB, CLK and SAE, which switch against each other, have quiet tracks
-# between them, and SAE and PREB each cross the core on one track only, since each
-# full-width track adds about 50 fF to the sequencer's load.
+# The column is a stack of device rows with a channel of horizontal metal2 tracks between
+# each two. A row sends its gates to the channel on one side and its sources and drains to
+# the other, so that facing rows share a channel: the NOR latch's NMOS and PMOS their gates,
+# the StrongARM's PMOS and latch NMOS their gates, its NMOS rows their drains. A terminal
+# reaches its track on a straight metal1 stub, a track runs only as far as its stubs and
+# spine, and a net on more than one track gets a metal3 spine placed where it adds least
+# track. Starred nets run the whole width of the tile and join the neighbouring columns.
+#
+# Pairs stay mirrored: each row is symmetric about the axis, OUT1 and OUT2, X1 and X2,
+# SET and RESET get spines at mirrored offsets, and in each channel the two tracks of a
+# pair run side by side over mirrored spans with a quiet track on either side. A clock or
+# an output beside only one of them showed up as a 30 to 40 mV offset in the extracted core.
+# SAE and PREB each cross the core on one track only, since every full-width track adds
+# to the sequencer's load.
 set p8 sky130_fd_pr__pfet_01v8
 set pl sky130_fd_pr__pfet_01v8_lvt
 set n8 sky130_fd_pr__nfet_01v8
 set nl sky130_fd_pr__nfet_01v8_lvt
 
-set rows [list \
-    [list sense_nmos n VSS [list \
+# From the bottom: channel, row, channel ... channel. A row is its type, tap net, gate side
+# and devices {label model size west gate east}, with - leaving a device's room empty.
+set stack [list \
+    [list channel {SA_OUT *VSS HOLDI HOLD HOLDB}] \
+    [list row hold_nmos n VSS up [list \
+        [list XB2N $n8 buffer_n SA_OUT HOLDI VSS] \
+        [list XB1N $n8 hold_n VSS HOLD HOLDI] \
         [list XS1N $n8 hold_n HOLD RESET VSS] \
         [list XS2N $n8 hold_n VSS HOLDB HOLD] \
-        [list XI1N $n8 logic_n SET OUT1 VSS] \
-        [list XB1N $n8 hold_n HOLDI HOLD VSS] \
-        [list XB2N $n8 buffer_n VSS HOLDI SA_OUT] \
-        [list XI2N $n8 logic_n VSS OUT2 RESET] \
-        [list XR1N $n8 hold_n VSS SET HOLDB] \
-        [list XR2N $n8 hold_n HOLDB HOLD VSS]] \
-        {SET OUT1 OUT2 RESET HOLD HOLDB HOLDI} \
-        {*VSS SET RESET HOLD HOLDB HOLDI SA_OUT}] \
-    [list output_pmos p VDD [list \
+        [list XR2N $n8 hold_n HOLDB HOLD VSS] \
+        [list XR1N $n8 hold_n VSS SET HOLDB]]] \
+    [list channel {HOLDI HOLD HOLDB RESET SET}] \
+    [list row hold_pmos p VDD down [list \
+        [list XB2P $p8 buffer_p SA_OUT HOLDI VDDV] \
+        [list XB1P $p8 hold_p VDDV HOLD HOLDI] \
         [list XS1P $p8 hold_p VDDV RESET S1] \
         [list XS2P $p8 hold_p S1 HOLDB HOLD] \
+        [list XR2P $p8 hold_p HOLDB HOLD R1] \
+        [list XR1P $p8 hold_p R1 SET VDDV]]] \
+    [list channel {S1 R1 HOLDB HOLD HOLDI SA_OUT *VDDV CLK SAEB SET RESET *VDD X1 X2 *VSS OUT1 OUT2 *VDD}] \
+    [list row latch_pmos p VDD up [list \
+        [list XSLP $p8 clock_p CLK SAEB VDDV] \
         [list XI1P $p8 logic_p SET OUT1 VDDV] \
-        [list XB1P $p8 hold_p VDDV HOLD HOLDI] \
-        [list XB2P $p8 buffer_p SA_OUT HOLDI VDDV] \
-        [list XI2P $p8 logic_p VDDV OUT2 RESET] \
-        [list XR1P $p8 hold_p R1 SET VDDV] \
-        [list XR2P $p8 hold_p HOLDB HOLD R1]] \
-        {SET OUT1 OUT2 RESET HOLD HOLDB HOLDI} \
-        {*VDD *VDDV S1 HOLD SET HOLDI SA_OUT RESET R1 HOLDB}] \
-    [list latch_pmos p VDD [list \
-        [list - $p8 clock_inv] \
         [list XRX1 $p8 reset X1 CLK VDDV] \
         [list XRO1 $p8 reset OUT1 CLK VDDV] \
-        [list XLP1 $p8 latch_p VDDV OUT2 OUT1] \
-        [list XLP2 $p8 latch_p OUT2 OUT1 VDDV] \
+        [list XLP1 $p8 latch_p OUT1 OUT2 VDDV] \
+        [list XLP2 $p8 latch_p VDDV OUT1 OUT2] \
         [list XRO2 $p8 reset VDDV CLK OUT2] \
         [list XRX2 $p8 reset VDDV CLK X2] \
-        [list XSBP $p8 clock_fall SAEB SAE VDDV] \
-        [list XSLP $p8 clock_p CLK SAEB VDDV]] \
-        {SAE *VDD SAEB *VDDV OUT1 CLK OUT2} \
-        {SAEB *VDD CLK *VDDV X1 OUT1 OUT2 X2}] \
-    [list input_nmos n VSS [list \
-        [list XFS $n8 foot_switch VSS SAEB FOOT] \
-        [list XFP $n8 footer FOOT PREB CS] \
-        [list XLN1 $n8 latch_n OUT1 OUT2 X1] \
-        [list XINP $nl input X1 BLN TAIL] \
-        [list XINN $nl input X2 BLP TAIL] \
+        [list XI2P $p8 logic_p VDDV OUT2 RESET] \
+        [list XSBP $p8 clock_fall VDDV SAE SAEB]]] \
+    [list channel {CLK SAEB *SAE *VSS OUT1 OUT2 *VDDV}] \
+    [list row latch_nmos n VSS down [list \
+        [list XSLN $n8 clock_fall CLK SAEB VSS] \
+        [list XI1N $n8 logic_n SET OUT1 VSS] \
+        [list XLN1 $n8 latch_n X1 OUT2 OUT1] \
         [list XTAIL $n8 tail TAIL CLK VSS] \
+        [list XLN2 $n8 latch_n OUT2 OUT1 X2] \
+        [list XI2N $n8 logic_n VSS OUT2 RESET] \
+        [list XSBN $n8 clock_rise VSS SAE SAEB]]] \
+    [list channel {CLK SAEB SET RESET *VSS OUT1 OUT2 *VDDV TAIL *VSS X1 X2 *VDDV FOOT CS}] \
+    [list row input_nmos n VSS up [list \
+        [list XFP $n8 footer CS PREB FOOT] \
+        [list XINP $nl input X1 BLN TAIL] \
         [list XINN $nl input TAIL BLP X2] \
+        [list XINN $nl input X2 BLP TAIL] \
         [list XINP $nl input TAIL BLN X1] \
-        [list XLN2 $n8 latch_n X2 OUT1 OUT2] \
-        [list XSBN $n8 clock_rise SAEB SAE VSS] \
-        [list XSLN $n8 clock_fall CLK SAEB VSS]] \
-        {*SAE *VSS SAEB *PREB CLK *VDDV OUT1 BLN BLP OUT2} \
-        {CS CLK FOOT SAEB *VSS X1 OUT1 TAIL OUT2 X2}] \
-    [list load_pmos p VDD [list \
+        [list XFS $n8 foot_switch FOOT SAEB VSS]]] \
+    [list channel {PREB SAEB *VSS BLN BLP *VDDV}] \
+    [list row cross_pmos p VDD up [list \
+        [list XXP $pl cross VDDV BLN BLP] \
+        [list XXN $pl cross BLN BLP VDDV] \
+        [list XXN $pl cross VDDV BLP BLN] \
+        [list XXP $pl cross BLP BLN VDDV]]] \
+    [list channel {*VDDV BLP BLN *VDD *PREB}] \
+    [list row load_pmos p VDD down [list \
         [list XPP $p8 precharge VDDV PREB BLP] \
         [list XDP $pl load VDDV BLP BLP] \
         [list XDN $pl load VDDV BLN BLN] \
-        [list XXP $pl cross VDDV BLN BLP] \
-        [list XXN $pl cross VDDV BLP BLN] \
         [list XPE $p8 precharge BLP PREB BLN] \
-        [list XXN $pl cross BLN BLP VDDV] \
-        [list XXP $pl cross BLP BLN VDDV] \
         [list XDN $pl load BLN BLN VDDV] \
         [list XDP $pl load BLP BLP VDDV] \
-        [list XPN $p8 precharge BLN PREB VDDV]] \
-        {BLP *VDDV PREB *VDD BLN} \
-        {*VDD BLP *VDDV BLN *VSS}] \
+        [list XPN $p8 precharge BLN PREB VDDV]]] \
+    [list channel {*VDDV BLP BLN *VDD}] \
 ]
 
-# Spines of the mirrored pairs sit at mirrored offsets from the axis, the rest near the tile's sides.
-set spines_axis [list BLP -$bitline CS 0 BLN $bitline X1 -2.0 X2 2.0 OUT1 -2.8 OUT2 2.8 SET -3.6 RESET 3.6 HOLD -4.4 HOLDB 4.4 HOLDI 0 SA_OUT 1.0]
-set spines_left {VDD VDDV PREB SAE}
-set spines_right {SAEB VSS CLK}
+# mirrored pairs, and spines fixed by the array above
+set pairs {OUT1 OUT2 X1 X2 SET RESET BLP BLN}
+set fixed_spines [list BLP -$bitline CS 0 BLN $bitline]
 
 proc row_width {devices} {
     global size gap
@@ -321,137 +318,261 @@ proc row_width {devices} {
     return [expr {$total - $gap}]
 }
 
+proc overlaps {a1 a2 b1 b2 margin} {
+    expr {$a1 < $b2 + $margin && $b1 < $a2 + $margin}
+}
+
 proc column {cell width} {
-    global rows pitch track stub spine spines_axis spines_left spines_right spine_x
+    global stack pitch track stub spine pairs fixed_spines
     set axis [expr {$width / 2.0}]
-    foreach {net offset} $spines_axis {
-        set spine_x($net) [expr {$axis + $offset}]
-    }
-    foreach net $spines_left {
-        set spine_x($net) [expr {1.0 + 0.8 * [lsearch $spines_left $net]}]
-    }
-    foreach net $spines_right {
-        set spine_x($net) [expr {$width - 1.0 - 0.8 * [lsearch $spines_right $net]}]
-    }
 
+    # vertical positions
     set y 0
-    foreach row $rows {
-        lassign $row row_name type tap_net devices lower upper
-        set stubs [dict create]
-
-        # lower channel and tap
-        foreach net $lower index [lsearch -all $lower *] {
-            set track_y($row_name,lower,[string trimleft $net *]) [expr {$y + 0.3 + $index * $pitch}]
+    foreach item $stack index [lsearch -all $stack *] {
+        if {[lindex $item 0] eq "channel"} {
+            set nets [lindex $item 1]
+            foreach net $nets position [lsearch -all $nets *] {
+                set bare [string trimleft $net *]
+                set track_center [expr {$y + 0.3 + $position * $pitch}]
+                lappend all_y($bare) $track_center
+                # a quiet net may run on two tracks of a channel, as a shield each side of a pair
+                if {[info exists track_y($index,$bare)]} {
+                    lappend extra($index,$bare) $track_center
+                    continue
+                }
+                set track_y($index,$bare) $track_center
+                lappend net_tracks($bare) $index
+                if {[string index $net 0] eq "*"} {set star($index,$bare) 1}
+            }
+            set y [expr {$y + [llength $nets] * $pitch}]
+            continue
         }
-        set tap_y [expr {$y + [llength $lower] * $pitch + 0.45}]
-        set lowest 0
-        foreach device $devices {
-            lassign $device label model kind
-            lassign $::size($kind) w l
-            set name [device $model $w $l]
-            set lowest [expr {max($lowest, [get $name bottom] - [get $name gate_low])}]
-        }
-        set base [expr {$tap_y + 0.205 + 0.5 + $lowest}]
+        lassign $item - row_name type tap_net gates devices
+        set reach 0
         set tallest 0
         foreach device $devices {
             lassign $device label model kind
             lassign $::size($kind) w l
-            set tallest [expr {max($tallest, [get [device $model $w $l] top] - [get [device $model $w $l] bottom])}]
+            set name [device $model $w $l $gates]
+            set tallest [expr {max($tallest, [get $name top] - [get $name bottom])}]
+            if {$gates eq "up"} {
+                set reach [expr {max($reach, [get $name gate_high] - [get $name bottom])}]
+            } else {
+                set reach [expr {max($reach, [get $name bottom] - [get $name gate_low])}]
+            }
         }
-        set upper_y [expr {$base + $tallest + 0.5}]
-        foreach net $upper index [lsearch -all $upper *] {
-            set track_y($row_name,upper,[string trimleft $net *]) [expr {$upper_y + 0.3 + $index * $pitch}]
+        if {$gates eq "up"} {
+            set base($index) [expr {$y + 0.5}]
+            set tap($index) [expr {$base($index) + $reach + 0.705}]
+            set well($index) [list [expr {$base($index) - 0.6}] [expr {$tap($index) + 0.45}]]
+            set y [expr {$tap($index) + 0.45}]
+        } else {
+            set tap($index) [expr {$y + 0.45}]
+            set base($index) [expr {$tap($index) + 0.705 + $reach}]
+            set well($index) [list [expr {$tap($index) - 0.45}] [expr {$base($index) + $tallest + 0.6}]]
+            set y [expr {$base($index) + $tallest + 0.5}]
         }
-        set top [expr {$upper_y + [llength $upper] * $pitch + 0.8}]
+    }
+    set height $y
 
-        # devices, centred in the tile
-        load $cell
+    # devices and their stubs
+    load $cell
+    set wires {}
+    foreach item $stack index [lsearch -all $stack *] {
+        if {[lindex $item 0] ne "row"} continue
+        lassign $item - row_name type tap_net gates devices
+        set below [expr {$index - 1}]
+        set above [expr {$index + 1}]
+        lassign [expr {$gates eq "up" ? [list $above $below] : [list $below $above]}] gate_channel drain_channel
         set x [expr {$axis - [row_width $devices] / 2.0}]
         foreach device $devices {
             lassign $device label model kind west gate east
             lassign $::size($kind) w l
-            set name [device $model $w $l]
+            set name [device $model $w $l $gates]
             if {$label eq "-"} {
                 set x [expr {$x + [get $name right] - [get $name left] + $::gap}]
                 continue
             }
             set origin_x [expr {$x - [get $name left]}]
-            set origin_y [expr {$base - [get $name bottom]}]
+            set origin_y [expr {$base($index) - [get $name bottom]}]
             place $cell $name $origin_x $origin_y
             load $cell
             set contact_y [expr {$origin_y + ([get $name sd_low] + [get $name sd_high]) / 2}]
-            foreach net [list $west $east] side {west east} {
-                set terminal_x [expr {$origin_x + [get $name $side]}]
-                set target $track_y($row_name,upper,$net)
-                rect m1 [expr {$terminal_x - $stub / 2}] $contact_y [expr {$terminal_x + $stub / 2}] [expr {$target + 0.16}]
+            set terminals [list \
+                $west [expr {$origin_x + [get $name west]}] $contact_y $drain_channel \
+                $east [expr {$origin_x + [get $name east]}] $contact_y $drain_channel \
+                $gate [expr {$origin_x + [get $name gate_x]}] [expr {$origin_y + [get $name gate_y]}] $gate_channel]
+            foreach {net terminal_x terminal_y channel} $terminals {
+                if {![info exists track_y($channel,$net)]} {
+                    error "$label: no $net track in the channel beside $row_name"
+                }
+                set target $track_y($channel,$net)
+                if {[info exists extra($channel,$net)]} {
+                    set target [lindex [lsort -command [list nearer $terminal_y] [list $target {*}$extra($channel,$net)]] 0]
+                }
+                set low [expr {min($terminal_y, $target - 0.16)}]
+                set high [expr {max($terminal_y, $target + 0.16)}]
+                rect m1 [expr {$terminal_x - $stub / 2}] $low [expr {$terminal_x + $stub / 2}] $high
                 via1 $terminal_x $target
-                dict lappend stubs upper,$net $terminal_x
+                lappend stubs($channel,$net) $terminal_x
+                lappend wires [list $net $terminal_x $low $high $label]
             }
-            set gate_x [expr {$origin_x + [get $name gate_x]}]
-            set gate_y [expr {$origin_y + [get $name gate_y]}]
-            set target $track_y($row_name,lower,$gate)
-            rect m1 [expr {$gate_x - $stub / 2}] [expr {$target - 0.16}] [expr {$gate_x + $stub / 2}] $gate_y
-            via1 $gate_x $target
-            dict lappend stubs lower,$gate $gate_x
             set x [expr {$x + [get $name right] - [get $name left] + $::gap}]
         }
 
-        # body tap, tied up to its track at the tile's left edge
+        # body tap, tied at the tile's left edge to the nearest track of its net
         if {$type eq "p"} {
-            tap_strip nsd nsc $tap_y $width 0.25
-            rect nwell 0 [expr {$tap_y - 0.45}] $width [expr {$base + $tallest + 0.6}]
+            tap_strip nsd nsc $tap($index) $width 0.25
+            rect nwell 0 [lindex $well($index) 0] $width [lindex $well($index) 1]
         } else {
-            tap_strip psd psc $tap_y $width 0.25
+            tap_strip psd psc $tap($index) $width 0.25
         }
-        set target $track_y($row_name,upper,$tap_net)
-        mcon 0.4 $tap_y
-        rect m1 [expr {0.4 - $stub / 2}] $tap_y [expr {0.4 + $stub / 2}] [expr {$target + 0.16}]
+        set targets {}
+        foreach channel [list $below $above] {
+            if {[info exists track_y($channel,$tap_net)]} {lappend targets $track_y($channel,$tap_net)}
+        }
+        if {![llength $targets]} {error "$row_name: no $tap_net track beside its tap"}
+        set target [lindex [lsort -command [list nearer $tap($index)] $targets] 0]
+        mcon 0.4 $tap($index)
+        rect m1 [expr {0.4 - $stub / 2}] [expr {min($tap($index), $target - 0.16)}] [expr {0.4 + $stub / 2}] [expr {max($tap($index), $target + 0.16)}]
         via1 0.4 $target
+    }
 
-        # tracks
-        foreach channel {lower upper} {
-            foreach net [set $channel] {
-                set bare [string trimleft $net *]
-                set track_center $track_y($row_name,$channel,$bare)
-                lappend net_tracks($bare) $track_center
-                if {[string index $net 0] eq "*"} {
-                    set left 0
-                    set right $width
-                } else {
-                    set xs [expr {[dict exists $stubs $channel,$bare] ? [dict get $stubs $channel,$bare] : {}}]
-                    if {[info exists spine_x($bare)]} {lappend xs $spine_x($bare)}
-                    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-                    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-                }
-                rect m2 $left [expr {$track_center - $track / 2}] $right [expr {$track_center + $track / 2}]
-                set ::column_track($bare) $track_center
-                if {[string index $net 0] eq "*"} {set ::global_track($bare) $track_center}
+    # stubs of different nets must not meet
+    set clashes {}
+    foreach a $wires {
+        foreach b $wires {
+            lassign $a net_a x_a low_a high_a label_a
+            lassign $b net_b x_b low_b high_b label_b
+            if {$net_a eq $net_b || abs($x_a - $x_b) >= 0.4} continue
+            if {[overlaps $low_a $high_a $low_b $high_b 0.14]} {
+                lappend clashes "$label_a ($net_a) and $label_b ($net_b)"
             }
         }
-        set y $top
+    }
+    if {[llength $clashes]} {error "metal1 stubs meet: [join $clashes {, }]"}
+
+    # spines: fixed ones first, then pairs, then the rest, power last
+    set spines {}
+    foreach {net offset} $fixed_spines {
+        set ys $all_y($net)
+        set spine_x($net) [expr {$axis + $offset}]
+        lappend spines [list [expr {$axis + $offset}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] $height]
+    }
+    set order {}
+    foreach {first second} $pairs {
+        if {$first ni [dict keys $fixed_spines]} {lappend order [list $first $second]}
+    }
+    set power {VDD VDDV VSS}
+    foreach net [lsort [array names net_tracks]] {
+        if {$net in $pairs || $net in $power || [dict exists $fixed_spines $net]} continue
+        lappend order [list $net]
+    }
+    foreach net $power {lappend order [list $net]}
+    set candidates {}
+    for {set step [expr {-int(($axis - 0.5) / 0.35)}]} {$step <= int(($axis - 0.5) / 0.35)} {incr step} {
+        lappend candidates [expr {$axis + $step * 0.35}]
+    }
+    foreach group $order {
+        set net [lindex $group 0]
+        set channels [lsort -unique $net_tracks($net)]
+        if {[llength $channels] < 2} continue
+        set ys $all_y($net)
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set best {}
+        foreach x $candidates {
+            set places [list $x]
+            if {[llength $group] == 2} {
+                set mirror [expr {2 * $axis - $x}]
+                if {abs($mirror - $x) < 0.64} continue
+                lappend places $mirror
+            }
+            set free 1
+            foreach place $places {
+                foreach other $spines {
+                    lassign $other other_x other_low other_high
+                    if {abs($place - $other_x) < 0.64 && [overlaps $low $high $other_low $other_high 0.35]} {set free 0}
+                }
+            }
+            if {!$free} continue
+            set cost 0
+            foreach member $group place $places {
+                foreach channel $channels {
+                    if {[info exists star($channel,$member)]} {
+                        set cost [expr {$cost - 0.001 * abs($place - $axis)}]
+                        continue
+                    }
+                    set xs $stubs($channel,$member)
+                    set cost [expr {$cost + max(0, [tcl::mathfunc::min {*}$xs] - $place, $place - [tcl::mathfunc::max {*}$xs]) + 0.01 * abs($place - [tcl::mathfunc::max {*}$xs] / 2 - [tcl::mathfunc::min {*}$xs] / 2)}]
+                }
+            }
+            if {![llength $best] || $cost < [lindex $best 0]} {set best [list $cost $places]}
+        }
+        if {![llength $best]} {error "no room for the spine of $group"}
+        foreach member $group place [lindex $best 1] {
+            set spine_x($member) $place
+            lappend spines [list $place $low $high]
+        }
+    }
+
+    # tracks
+    foreach key [array names track_y] {
+        lassign [split $key ,] channel net
+        if {[info exists star($key)]} {
+            set span($key) [list 0 $width]
+            continue
+        }
+        if {![info exists stubs($key)]} {error "$net has a track but no stub in channel $channel"}
+        set xs $stubs($key)
+        if {[info exists spine_x($net)]} {lappend xs $spine_x($net)}
+        set span($key) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    }
+    foreach {first second} $pairs {
+        foreach channel [lsort -unique $net_tracks($first)] {
+            if {![info exists span($channel,$second)]} continue
+            lassign $span($channel,$first) left_a right_a
+            lassign $span($channel,$second) left_b right_b
+            set left [expr {min($left_a, 2 * $axis - $right_b)}]
+            set right [expr {max($right_a, 2 * $axis - $left_b)}]
+            set span($channel,$first) [list $left $right]
+            set span($channel,$second) [list [expr {2 * $axis - $right}] [expr {2 * $axis - $left}]]
+        }
+    }
+    foreach key [array names span] {
+        lassign $span($key) left right
+        set y $track_y($key)
+        rect m2 $left [expr {$y - $track / 2}] $right [expr {$y + $track / 2}]
+        lassign [split $key ,] channel net
+        set ::column_track($net) [list [expr {($left + $right) / 2}] $y]
+        if {[info exists star($key)]} {set ::global_track($net) $y}
+        if {[info exists extra($key)]} {
+            foreach y $extra($key) {rect m2 $left [expr {$y - $track / 2}] $right [expr {$y + $track / 2}]}
+        }
     }
 
     # spines, with a via at each of their tracks; the bitlines and source line run on to the array
-    foreach net [array names net_tracks] {
-        if {![info exists spine_x($net)]} continue
-        set ys [lsort -real $net_tracks($net)]
-        if {[llength $ys] < 2 && $net ni {BLP BLN CS}} continue
-        set high [expr {$net in {BLP BLN CS} ? $y : [lindex $ys end] + 0.2}]
+    foreach net [array names spine_x] {
+        set ys [lsort -real $all_y($net)]
+        set high [expr {[dict exists $fixed_spines $net] ? $height : [lindex $ys end] + 0.2}]
         rect m3 [expr {$spine_x($net) - $spine / 2}] [expr {[lindex $ys 0] - 0.2}] [expr {$spine_x($net) + $spine / 2}] $high
-        foreach track_center $ys {
-            via2 $spine_x($net) $track_center
-        }
+        foreach y $ys {via2 $spine_x($net) $y}
     }
-    return $y
+    return $height
+}
+
+proc nearer {origin a b} {
+    expr {abs($a - $origin) < abs($b - $origin) ? -1 : 1}
 }
 
 # ---------------------------------------------------------------- core
 
 proc tile_width {} {
-    global rows
     set widest 0
-    foreach row $rows {
-        set widest [expr {max($widest, [row_width [lindex $row 3]])}]
+    foreach item $::stack {
+        if {[lindex $item 0] eq "row"} {
+            set widest [expr {max($widest, [row_width [lindex $item 5]])}]
+        }
     }
     return [expr {ceil(($widest + 2.2) / 0.46) * 0.46}]
 }
@@ -504,7 +625,8 @@ foreach net {PREB SAE VDDV VDD VSS} {
     port_label $net [expr {$width + 0.2}] $global_track($net)
 }
 for {set index 0} {$index < 16} {incr index} {
-    port_label SA$index [expr {($index + 1) * $width + $spine_x(SA_OUT)}] $column_track(SA_OUT)
+    lassign $column_track(SA_OUT) x y
+    port_label SA$index [expr {($index + 1) * $width + $x}] $y
 }
 
 select top cell
