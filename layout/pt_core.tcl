@@ -10,21 +10,21 @@ snap internal
 drc off
 crashbackups stop
 
-# device sizes, W and L in um; XDP, XDN, XXP, XXN, XINP and XINN are each drawn as
-# two halves placed common-centroid, so their entries give the half
+# device sizes, W and L in um; XDP, XDN, XXP, XXN, XINP and XINN are each drawn as two
+# halves placed common-centroid, and the local clock, footer and tail as two halves at
+# mirrored places, so their entries give the half
 array set size {
     cell        {0.42 0.15}
     load        {1 1}
     cross       {0.7 1}
     precharge   {0.5 0.15}
-    footer      {2 0.15}
-    foot_switch {1 0.15}
-    clock_inv   {0.42 0.15}
-    clock_fall  {1 0.15}
-    clock_rise  {0.84 0.15}
-    clock_p     {2 0.15}
+    footer      {1 0.15}
+    foot_switch {0.5 0.15}
+    clock_fall  {0.5 0.15}
+    clock_rise  {0.42 0.15}
+    clock_p     {1 0.15}
     input       {2 0.5}
-    tail        {2 0.15}
+    tail        {1 0.15}
     latch_n     {2 0.3}
     latch_p     {1 0.15}
     reset       {0.42 0.15}
@@ -258,31 +258,38 @@ set stack [list \
     [list channel {S1 R1 HOLDB HOLD HOLDI SA_OUT *VDDV CLK SAEB SET RESET *VDD X1 X2 *VSS OUT1 OUT2 *VDD}] \
     [list row latch_pmos p VDD up [list \
         [list XSLP $p8 clock_p CLK SAEB VDDV] \
-        [list XI1P $p8 logic_p SET OUT1 VDDV] \
+        [list XSBP $p8 clock_fall VDDV SAE SAEB] \
         [list XRX1 $p8 reset X1 CLK VDDV] \
         [list XRO1 $p8 reset OUT1 CLK VDDV] \
+        [list XI1P $p8 logic_p SET OUT1 VDDV] \
         [list XLP1 $p8 latch_p OUT1 OUT2 VDDV] \
         [list XLP2 $p8 latch_p VDDV OUT1 OUT2] \
+        [list XI2P $p8 logic_p VDDV OUT2 RESET] \
         [list XRO2 $p8 reset VDDV CLK OUT2] \
         [list XRX2 $p8 reset VDDV CLK X2] \
-        [list XI2P $p8 logic_p VDDV OUT2 RESET] \
-        [list XSBP $p8 clock_fall VDDV SAE SAEB]]] \
-    [list channel {CLK SAEB *SAE *VSS OUT1 OUT2 *VDDV}] \
+        [list XSBP $p8 clock_fall SAEB SAE VDDV] \
+        [list XSLP $p8 clock_p VDDV SAEB CLK]]] \
+    [list channel {CLK *VSS OUT1 OUT2 *VDDV *SAE SAEB}] \
     [list row latch_nmos n VSS down [list \
         [list XSLN $n8 clock_fall CLK SAEB VSS] \
-        [list XI1N $n8 logic_n SET OUT1 VSS] \
-        [list XLN1 $n8 latch_n X1 OUT2 OUT1] \
+        [list XSBN $n8 clock_rise VSS SAE SAEB] \
         [list XTAIL $n8 tail TAIL CLK VSS] \
-        [list XLN2 $n8 latch_n OUT2 OUT1 X2] \
+        [list XI1N $n8 logic_n SET OUT1 VSS] \
+        [list XLN1 $n8 latch_n OUT1 OUT2 X1] \
+        [list XLN2 $n8 latch_n X2 OUT1 OUT2] \
         [list XI2N $n8 logic_n VSS OUT2 RESET] \
-        [list XSBN $n8 clock_rise VSS SAE SAEB]]] \
+        [list XTAIL $n8 tail VSS CLK TAIL] \
+        [list XSBN $n8 clock_rise SAEB SAE VSS] \
+        [list XSLN $n8 clock_fall VSS SAEB CLK]]] \
     [list channel {CLK SAEB SET RESET *VSS OUT1 OUT2 *VDDV TAIL *VSS X1 X2 *VDDV FOOT CS}] \
     [list row input_nmos n VSS up [list \
-        [list XFP $n8 footer CS PREB FOOT] \
+        [list XFS $n8 foot_switch VSS SAEB FOOT] \
+        [list XFP $n8 footer FOOT PREB CS] \
         [list XINP $nl input X1 BLN TAIL] \
         [list XINN $nl input TAIL BLP X2] \
         [list XINN $nl input X2 BLP TAIL] \
         [list XINP $nl input TAIL BLN X1] \
+        [list XFP $n8 footer CS PREB FOOT] \
         [list XFS $n8 foot_switch FOOT SAEB VSS]]] \
     [list channel {PREB SAEB *VSS BLN BLP *VDDV}] \
     [list row cross_pmos p VDD up [list \
@@ -302,8 +309,10 @@ set stack [list \
     [list channel {*VDDV BLP BLN *VDD}] \
 ]
 
-# mirrored pairs, and spines fixed by the array above
+# Mirrored pairs, and nets that get a spine each side of the axis: the clocks and PREB because
+# they switch, the supplies because a lone quiet spine shields one member of a pair only.
 set pairs {OUT1 OUT2 X1 X2 SET RESET BLP BLN}
+set twins {CLK SAEB PREB VDD VDDV VSS}
 set fixed_spines [list BLP -$bitline CS 0 BLN $bitline]
 
 proc row_width {devices} {
@@ -323,7 +332,7 @@ proc overlaps {a1 a2 b1 b2 margin} {
 }
 
 proc column {cell width} {
-    global stack pitch track stub spine pairs fixed_spines
+    global stack pitch track stub spine pairs twins fixed_spines
     set axis [expr {$width / 2.0}]
 
     # vertical positions
@@ -452,7 +461,7 @@ proc column {cell width} {
     }
     if {[llength $clashes]} {error "metal1 stubs meet: [join $clashes {, }]"}
 
-    # spines: fixed ones first, then pairs, then the rest, power last
+    # spines: fixed ones first, then pairs and twins, then the rest
     set spines {}
     foreach {net offset} $fixed_spines {
         set ys $all_y($net)
@@ -463,12 +472,11 @@ proc column {cell width} {
     foreach {first second} $pairs {
         if {$first ni [dict keys $fixed_spines]} {lappend order [list $first $second]}
     }
-    set power {VDD VDDV VSS}
+    foreach net $twins {lappend order [list $net $net]}
     foreach net [lsort [array names net_tracks]] {
-        if {$net in $pairs || $net in $power || [dict exists $fixed_spines $net]} continue
+        if {$net in $pairs || $net in $twins || [dict exists $fixed_spines $net]} continue
         lappend order [list $net]
     }
-    foreach net $power {lappend order [list $net]}
     set candidates {}
     for {set step [expr {-int(($axis - 0.5) / 0.35)}]} {$step <= int(($axis - 0.5) / 0.35)} {incr step} {
         lappend candidates [expr {$axis + $step * 0.35}]
@@ -488,15 +496,20 @@ proc column {cell width} {
                 if {abs($mirror - $x) < 0.64} continue
                 lappend places $mirror
             }
+            # a spine beside another couples to it over their common length
             set free 1
+            set cost 0
             foreach place $places {
                 foreach other $spines {
                     lassign $other other_x other_low other_high
-                    if {abs($place - $other_x) < 0.64 && [overlaps $low $high $other_low $other_high 0.35]} {set free 0}
+                    if {![overlaps $low $high $other_low $other_high 0.35]} continue
+                    set distance [expr {abs($place - $other_x)}]
+                    if {$distance < 0.64} {set free 0}
+                    set common [expr {min($high, $other_high) - max($low, $other_low)}]
+                    set cost [expr {$cost + max(0, $common) * max(0, 1.4 - $distance)}]
                 }
             }
             if {!$free} continue
-            set cost 0
             foreach member $group place $places {
                 foreach channel $channels {
                     if {[info exists star($channel,$member)]} {
@@ -511,7 +524,7 @@ proc column {cell width} {
         }
         if {![llength $best]} {error "no room for the spine of $group"}
         foreach member $group place [lindex $best 1] {
-            set spine_x($member) $place
+            lappend spine_x($member) $place
             lappend spines [list $place $low $high]
         }
     }
@@ -525,7 +538,7 @@ proc column {cell width} {
         }
         if {![info exists stubs($key)]} {error "$net has a track but no stub in channel $channel"}
         set xs $stubs($key)
-        if {[info exists spine_x($net)]} {lappend xs $spine_x($net)}
+        if {[info exists spine_x($net)]} {lappend xs {*}$spine_x($net)}
         set span($key) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
     foreach {first second} $pairs {
@@ -555,8 +568,10 @@ proc column {cell width} {
     foreach net [array names spine_x] {
         set ys [lsort -real $all_y($net)]
         set high [expr {[dict exists $fixed_spines $net] ? $height : [lindex $ys end] + 0.2}]
-        rect m3 [expr {$spine_x($net) - $spine / 2}] [expr {[lindex $ys 0] - 0.2}] [expr {$spine_x($net) + $spine / 2}] $high
-        foreach y $ys {via2 $spine_x($net) $y}
+        foreach x $spine_x($net) {
+            rect m3 [expr {$x - $spine / 2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + $spine / 2}] $high
+            foreach y $ys {via2 $x $y}
+        }
     }
     return $height
 }
