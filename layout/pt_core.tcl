@@ -255,9 +255,9 @@ set stack [list \
         [list XS2P $p8 hold_p S1 HOLDB HOLD] \
         [list XR2P $p8 hold_p HOLDB HOLD R1] \
         [list XR1P $p8 hold_p R1 SET VDDV]]] \
-    [list channel {S1 R1 HOLDB HOLD HOLDI SA_OUT *VDDV CLK SAEB SET RESET *VDD X1 X2 *VSS OUT1 OUT2 *VDD}] \
+    [list channel {S1 R1 HOLDB HOLD HOLDI SA_OUT *VDDV SAEB SET RESET *VDD X1 X2 *VSS OUT1 OUT2 *VDD}] \
     [list row latch_pmos p VDD up [list \
-        [list XSLP $p8 clock_p CLK SAEB VDDV] \
+        [list XSLP $p8 clock_p CLK SAEB VDDV flip] \
         [list XSBP $p8 clock_fall VDDV SAE SAEB] \
         [list XRX1 $p8 reset X1 CLK VDDV] \
         [list XRO1 $p8 reset OUT1 CLK VDDV] \
@@ -268,30 +268,30 @@ set stack [list \
         [list XRO2 $p8 reset VDDV CLK OUT2] \
         [list XRX2 $p8 reset VDDV CLK X2] \
         [list XSBP $p8 clock_fall SAEB SAE VDDV] \
-        [list XSLP $p8 clock_p VDDV SAEB CLK]]] \
-    [list channel {CLK *VSS OUT1 OUT2 *VDDV *SAE SAEB}] \
+        [list XSLP $p8 clock_p VDDV SAEB CLK flip]]] \
+    [list channel {*VDDV CLK *VSS OUT1 OUT2 *VDDV *SAE SAEB}] \
     [list row latch_nmos n VSS down [list \
-        [list XSLN $n8 clock_fall CLK SAEB VSS] \
+        [list XSLN $n8 clock_fall CLK SAEB VSS flip] \
         [list XSBN $n8 clock_rise VSS SAE SAEB] \
+        [list XFS $n8 foot_switch VSS SAEB FOOT] \
         [list XTAIL $n8 tail TAIL CLK VSS] \
         [list XI1N $n8 logic_n SET OUT1 VSS] \
         [list XLN1 $n8 latch_n OUT1 OUT2 X1] \
         [list XLN2 $n8 latch_n X2 OUT1 OUT2] \
         [list XI2N $n8 logic_n VSS OUT2 RESET] \
         [list XTAIL $n8 tail VSS CLK TAIL] \
+        [list XFS $n8 foot_switch FOOT SAEB VSS] \
         [list XSBN $n8 clock_rise SAEB SAE VSS] \
-        [list XSLN $n8 clock_fall VSS SAEB CLK]]] \
-    [list channel {CLK SAEB SET RESET *VSS OUT1 OUT2 *VDDV TAIL *VSS X1 X2 *VDDV FOOT CS}] \
+        [list XSLN $n8 clock_fall VSS SAEB CLK flip]]] \
+    [list channel {SAEB SET RESET *VSS OUT1 OUT2 *VDDV TAIL *VSS X1 X2 *VDDV FOOT CS}] \
     [list row input_nmos n VSS up [list \
-        [list XFS $n8 foot_switch VSS SAEB FOOT] \
         [list XFP $n8 footer FOOT PREB CS] \
         [list XINP $nl input X1 BLN TAIL] \
         [list XINN $nl input TAIL BLP X2] \
         [list XINN $nl input X2 BLP TAIL] \
         [list XINP $nl input TAIL BLN X1] \
-        [list XFP $n8 footer CS PREB FOOT] \
-        [list XFS $n8 foot_switch FOOT SAEB VSS]]] \
-    [list channel {PREB SAEB *VSS BLN BLP *VDDV}] \
+        [list XFP $n8 footer CS PREB FOOT]]] \
+    [list channel {PREB *VSS BLN BLP *VDDV}] \
     [list row cross_pmos p VDD up [list \
         [list XXP $pl cross VDDV BLN BLP] \
         [list XXN $pl cross BLN BLP VDDV] \
@@ -359,9 +359,21 @@ proc column {cell width} {
         lassign $item - row_name type tap_net gates devices
         set reach 0
         set tallest 0
+        set back 0
         foreach device $devices {
-            lassign $device label model kind
+            lassign $device label model kind west gate east flip
             lassign $::size($kind) w l
+            if {$flip eq "flip"} {
+                # a flipped device turns its gate to the row's other side
+                set name [device $model $w $l [expr {$gates eq "up" ? "down" : "up"}]]
+                if {$gates eq "up"} {
+                    set reach [expr {max($reach, [get $name top] - [get $name bottom])}]
+                    set back [expr {max($back, [get $name bottom] - [get $name gate_low])}]
+                } else {
+                    set tallest [expr {max($tallest, [get $name gate_high] - [get $name bottom])}]
+                }
+                continue
+            }
             set name [device $model $w $l $gates]
             set tallest [expr {max($tallest, [get $name top] - [get $name bottom])}]
             if {$gates eq "up"} {
@@ -371,7 +383,7 @@ proc column {cell width} {
             }
         }
         if {$gates eq "up"} {
-            set base($index) [expr {$y + 0.5}]
+            set base($index) [expr {$y + 0.5 + $back}]
             set tap($index) [expr {$base($index) + $reach + 0.705}]
             set well($index) [list [expr {$base($index) - 0.6}] [expr {$tap($index) + 0.45}]]
             set y [expr {$tap($index) + 0.45}]
@@ -395,9 +407,16 @@ proc column {cell width} {
         lassign [expr {$gates eq "up" ? [list $above $below] : [list $below $above]}] gate_channel drain_channel
         set x [expr {$axis - [row_width $devices] / 2.0}]
         foreach device $devices {
-            lassign $device label model kind west gate east
+            lassign $device label model kind west gate east flip
             lassign $::size($kind) w l
-            set name [device $model $w $l $gates]
+            set device_gates $gates
+            set device_gate_channel $gate_channel
+            set device_drain_channel $drain_channel
+            if {$flip eq "flip"} {
+                set device_gates [expr {$gates eq "up" ? "down" : "up"}]
+                lassign [list $drain_channel $gate_channel] device_gate_channel device_drain_channel
+            }
+            set name [device $model $w $l $device_gates]
             if {$label eq "-"} {
                 set x [expr {$x + [get $name right] - [get $name left] + $::gap}]
                 continue
@@ -408,9 +427,9 @@ proc column {cell width} {
             load $cell
             set contact_y [expr {$origin_y + ([get $name sd_low] + [get $name sd_high]) / 2}]
             set terminals [list \
-                $west [expr {$origin_x + [get $name west]}] $contact_y $drain_channel \
-                $east [expr {$origin_x + [get $name east]}] $contact_y $drain_channel \
-                $gate [expr {$origin_x + [get $name gate_x]}] [expr {$origin_y + [get $name gate_y]}] $gate_channel]
+                $west [expr {$origin_x + [get $name west]}] $contact_y $device_drain_channel \
+                $east [expr {$origin_x + [get $name east]}] $contact_y $device_drain_channel \
+                $gate [expr {$origin_x + [get $name gate_x]}] [expr {$origin_y + [get $name gate_y]}] $device_gate_channel]
             foreach {net terminal_x terminal_y channel} $terminals {
                 if {![info exists track_y($channel,$net)]} {
                     error "$label: no $net track in the channel beside $row_name"
@@ -448,14 +467,18 @@ proc column {cell width} {
     }
 
     # stubs of different nets must not meet
+    load $cell
     set clashes {}
     foreach a $wires {
         foreach b $wires {
             lassign $a net_a x_a low_a high_a label_a
             lassign $b net_b x_b low_b high_b label_b
-            if {$net_a eq $net_b || abs($x_a - $x_b) >= 0.4} continue
-            if {[overlaps $low_a $high_a $low_b $high_b 0.14]} {
+            if {abs($x_a - $x_b) >= 0.4 || ![overlaps $low_a $high_a $low_b $high_b 0.14]} continue
+            if {$net_a ne $net_b} {
                 lappend clashes "$label_a ($net_a) and $label_b ($net_b)"
+            } elseif {$x_a < $x_b} {
+                # close stubs of one net are joined, to leave no notch between them
+                rect m1 [expr {$x_a - $stub / 2}] [expr {max($low_a, $low_b)}] [expr {$x_b + $stub / 2}] [expr {min($high_a, $high_b)}]
             }
         }
     }
@@ -516,7 +539,8 @@ proc column {cell width} {
                         set cost [expr {$cost - 0.001 * abs($place - $axis)}]
                         continue
                     }
-                    set xs $stubs($channel,$member)
+                    set xs [side_of $stubs($channel,$member) $place $axis [expr {$member in $::twins}]]
+                    if {![llength $xs]} continue
                     set cost [expr {$cost + max(0, [tcl::mathfunc::min {*}$xs] - $place, $place - [tcl::mathfunc::max {*}$xs]) + 0.01 * abs($place - [tcl::mathfunc::max {*}$xs] / 2 - [tcl::mathfunc::min {*}$xs] / 2)}]
                 }
             }
@@ -540,6 +564,30 @@ proc column {cell width} {
         set xs $stubs($key)
         if {[info exists spine_x($net)]} {lappend xs {*}$spine_x($net)}
         set span($key) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+
+        # A twin's track is cut at the axis, each half reaching its own spine, except in the
+        # channel with most of its stubs, which joins the two.
+        if {$net ni $twins || ![info exists spine_x($net)]} continue
+        set join {}
+        foreach other [lsort -unique $net_tracks($net)] {
+            if {[info exists star($other,$net)]} {
+                set join star
+                break
+            }
+            if {![llength $join] || [llength $stubs($other,$net)] > [llength $stubs($join,$net)]} {
+                set join $other
+            }
+        }
+        if {$channel == $join} continue
+        set halves {}
+        foreach place $spine_x($net) {
+            set xs [side_of $stubs($key) $place $axis 1]
+            if {![llength $xs]} continue
+            lappend xs $place
+            lappend halves [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+        }
+        set span($key) [lindex $halves 0]
+        if {[llength $halves] > 1} {set half($key) [lindex $halves 1]}
     }
     foreach {first second} $pairs {
         foreach channel [lsort -unique $net_tracks($first)] {
@@ -562,6 +610,10 @@ proc column {cell width} {
         if {[info exists extra($key)]} {
             foreach y $extra($key) {rect m2 $left [expr {$y - $track / 2}] $right [expr {$y + $track / 2}]}
         }
+        if {[info exists half($key)]} {
+            lassign $half($key) left right
+            rect m2 $left [expr {$y - $track / 2}] $right [expr {$y + $track / 2}]
+        }
     }
 
     # spines, with a via at each of their tracks; the bitlines and source line run on to the array
@@ -574,6 +626,16 @@ proc column {cell width} {
         }
     }
     return $height
+}
+
+# the stubs on the same side of the axis as a twin's spine, or all of them
+proc side_of {xs place axis twin} {
+    if {!$twin} {return $xs}
+    set side {}
+    foreach x $xs {
+        if {($x - $axis) * ($place - $axis) > 0} {lappend side $x}
+    }
+    return $side
 }
 
 proc nearer {origin a b} {
