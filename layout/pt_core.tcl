@@ -38,7 +38,7 @@ array set size {
 
 # grid
 set pitch 0.6       ;# metal2 track pitch
-set track 0.32      ;# metal2 track width
+set track 0.26      ;# metal2 track width
 set stub 0.23       ;# metal1 stub width
 set spine 0.34      ;# metal3 spine width
 set gap 0.6         ;# diffusion gap between neighbouring devices
@@ -135,7 +135,7 @@ proc get {name key} {dict get $::shape($name) $key}
 # ---------------------------------------------------------------- cell pair
 
 set cell_half 0.6    ;# device centre from the cell's axis
-set bitline 1.0      ;# bitline spine from the cell's axis
+set bitline 2.0      ;# bitline spine from the cell's axis
 
 # variant cell is a bit; end is a row-end dummy (XDL, XDR), whose gates and drains go to
 # the tap and whose three lines join on metal2, so the end columns carry VSS; corner is
