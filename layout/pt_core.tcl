@@ -255,7 +255,7 @@ set stack [list \
         [list XS2P $p8 hold_p S1 HOLDB HOLD] \
         [list XR2P $p8 hold_p HOLDB HOLD R1] \
         [list XR1P $p8 hold_p R1 SET VDDV]]] \
-    [list channel {S1 R1 HOLDB HOLD HOLDI SA_OUT *VDDV SAEB SET RESET *VDD X1 X2 *VSS OUT1 OUT2 *VDD}] \
+    [list channel {S1 R1 HOLDB HOLD HOLDI SA_OUT *VDD *VDDV SAEB SET|RESET X1|X2 OUT1|OUT2}] \
     [list row latch_pmos p VDD up [list \
         [list XSLP $p8 clock_p CLK SAEB VDDV flip] \
         [list XSBP $p8 clock_fall VDDV SAE SAEB] \
@@ -283,7 +283,7 @@ set stack [list \
         [list XFS $n8 foot_switch FOOT SAEB VSS] \
         [list XSBN $n8 clock_rise SAEB SAE VSS] \
         [list XSLN $n8 clock_fall VSS SAEB CLK flip]]] \
-    [list channel {SAEB SET RESET *VSS OUT1 OUT2 *VDDV TAIL *VSS X1 X2 *VDDV FOOT CS}] \
+    [list channel {*VSS SAEB SET|RESET OUT1|OUT2 TAIL *VDDV X1 X2 *VSS FOOT CS}] \
     [list row input_nmos n VSS up [list \
         [list XFP $n8 footer FOOT PREB CS] \
         [list XINP $nl input X1 BLN TAIL] \
@@ -340,7 +340,9 @@ proc column {cell width} {
     foreach item $stack index [lsearch -all $stack *] {
         if {[lindex $item 0] eq "channel"} {
             set nets [lindex $item 1]
-            foreach net $nets position [lsearch -all $nets *] {
+            foreach level $nets position [lsearch -all $nets *] {
+              # the two members of a pair may share a level, one each side of the axis
+              foreach net [split $level |] {
                 set bare [string trimleft $net *]
                 set track_center [expr {$y + 0.3 + $position * $pitch}]
                 lappend all_y($bare) $track_center
@@ -352,6 +354,7 @@ proc column {cell width} {
                 set track_y($index,$bare) $track_center
                 lappend net_tracks($bare) $index
                 if {[string index $net 0] eq "*"} {set star($index,$bare) 1}
+              }
             }
             set y [expr {$y + [llength $nets] * $pitch}]
             continue
@@ -598,6 +601,9 @@ proc column {cell width} {
             set right [expr {max($right_a, 2 * $axis - $left_b)}]
             set span($channel,$first) [list $left $right]
             set span($channel,$second) [list [expr {2 * $axis - $right}] [expr {2 * $axis - $left}]]
+            if {$track_y($channel,$first) == $track_y($channel,$second) && $right > $axis - 0.07 && $left < $axis + 0.07} {
+                error "$first and $second share a level in channel $channel but cross the axis"
+            }
         }
     }
     foreach key [array names span] {
