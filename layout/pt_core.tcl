@@ -41,7 +41,7 @@ set pitch 0.6       ;# metal2 track pitch
 set track 0.26      ;# metal2 track width
 set stub 0.23       ;# metal1 stub width
 set spine 0.34      ;# metal3 spine width
-set gap 0.6         ;# diffusion gap between neighbouring devices
+set gap 0.45        ;# diffusion gap between neighbouring devices
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -283,13 +283,13 @@ set stack [list \
         [list XFS $n8 foot_switch FOOT SAEB VSS] \
         [list XSBN $n8 clock_rise SAEB SAE VSS] \
         [list XSLN $n8 clock_fall VSS SAEB CLK flip]]] \
-    [list channel {*VSS SAEB SET|RESET OUT1|OUT2 TAIL *VDDV X1 X2 *VSS FOOT CS}] \
+    [list channel {*VSS SAEB SET|RESET OUT1|OUT2 *VDDV X1 X2 *VSS TAIL FOOT CS}] \
     [list row input_nmos n VSS up [list \
         [list XFP $n8 footer FOOT PREB CS] \
         [list XINP $nl input X1 BLN TAIL] \
-        [list XINN $nl input TAIL BLP X2] \
         [list XINN $nl input X2 BLP TAIL] \
         [list XINP $nl input TAIL BLN X1] \
+        [list XINN $nl input TAIL BLP X2] \
         [list XFP $n8 footer CS PREB FOOT]]] \
     [list channel {PREB *VSS BLN BLP *VDDV}] \
     [list row cross_pmos p VDD up [list \
