@@ -311,8 +311,10 @@ set stack [list \
 
 # Mirrored pairs, and nets that get a spine each side of the axis: the clocks and PREB because
 # they switch, the supplies because a lone quiet spine shields one member of a pair only.
+# The supplies' spines keep to the tile's sides, outside most tracks.
 set pairs {OUT1 OUT2 X1 X2 SET RESET BLP BLN}
 set twins {CLK SAEB PREB VDD VDDV VSS}
+set supply_spines {VDD 0.45 VSS 1.15 VDDV 1.85}
 set fixed_spines [list BLP -$bitline CS 0 BLN $bitline]
 
 proc row_width {devices} {
@@ -332,7 +334,7 @@ proc overlaps {a1 a2 b1 b2 margin} {
 }
 
 proc column {cell width} {
-    global stack pitch track stub spine pairs twins fixed_spines
+    global stack pitch track stub spine pairs twins fixed_spines supply_spines
     set axis [expr {$width / 2.0}]
 
     # vertical positions
@@ -494,11 +496,20 @@ proc column {cell width} {
         set spine_x($net) [expr {$axis + $offset}]
         lappend spines [list [expr {$axis + $offset}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] $height]
     }
+    foreach {net inset} $supply_spines {
+        set ys $all_y($net)
+        foreach x [list $inset [expr {$width - $inset}]] {
+            lappend spine_x($net) $x
+            lappend spines [list $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]]
+        }
+    }
     set order {}
     foreach {first second} $pairs {
         if {$first ni [dict keys $fixed_spines]} {lappend order [list $first $second]}
     }
-    foreach net $twins {lappend order [list $net $net]}
+    foreach net $twins {
+        if {![dict exists $supply_spines $net]} {lappend order [list $net $net]}
+    }
     foreach net [lsort [array names net_tracks]] {
         if {$net in $pairs || $net in $twins || [dict exists $fixed_spines $net]} continue
         lappend order [list $net]
