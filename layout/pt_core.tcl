@@ -135,7 +135,7 @@ proc get {name key} {dict get $::shape($name) $key}
 # ---------------------------------------------------------------- cell pair
 
 set cell_half 0.6    ;# device centre from the cell's axis
-set bitline 2.0      ;# bitline spine from the cell's axis
+set bitline 1.0      ;# bitline spine from the cell's axis
 
 # variant cell is a bit; end is a row-end dummy (XDL, XDR), whose gates and drains go to
 # the tap and whose three lines join on metal2, so the end columns carry VSS; corner is
