@@ -1,7 +1,10 @@
 """Column offset referred to the cell gate, from columns with their cells in one netlist."""
 
 import math
+import re
 import statistics
+from dataclasses import dataclass
+from pathlib import Path
 
 COLUMNS = 16
 ROWS = 16
@@ -21,6 +24,71 @@ SENSE_EDGE = 5e-9
 SENSE_AT = 4.99e-9
 DECIDE_AT = 7.3e-9
 STOP = 7.5e-9
+
+
+DESIGN = Path(__file__).resolve().parent.parent / "design"
+
+
+@dataclass(frozen=True)
+class Loads:
+    """A column's wiring in farads: each bitline to ground and to PREB, between the two, and the source line."""
+    positive: float
+    negative: float
+    positive_preb: float
+    negative_preb: float
+    pair: float
+    source: float
+
+
+# The schematic carries no wiring, so the drawn core's figures stand in (the column bench uses the same).
+ESTIMATED = Loads(29e-15, 29e-15, 1e-15, 1e-15, 0.0, 23e-15)
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_NET = re.compile(r"(bl(\d+)([pn])|cs(\d+))$", re.I)
+
+
+def _farads(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)f?", text, re.I)
+    if not match:
+        raise ValueError(f"{text!r} is not a capacitance")
+    return float(match[1]) * _SCALE[match[2].lower()]
+
+
+def wire_loads(netlist):
+    """Each column's wiring, summed from the capacitors of an extracted pt_core, or None if it has none.
+
+    A capacitor to PREB or between a column's own bitlines is kept apart; every other one counts to ground.
+    """
+    sums = {}
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc" or len(fields) < 4:
+            continue
+        first, second, value = fields[1], fields[2], _farads(fields[3])
+        for net, other in ((first, second), (second, first)):
+            match = _NET.match(net)
+            if not match:
+                continue
+            if match[4] is not None:
+                key = (int(match[4]), "source")
+            elif other.upper() == "PREB":
+                key = (int(match[2]), f"{match[3].lower()}_preb")
+            elif other.lower() == f"bl{match[2]}{'n' if match[3].lower() == 'p' else 'p'}":
+                # counted once, from the positive side
+                key = (int(match[2]), "pair") if match[3].lower() == "p" else None
+            else:
+                key = (int(match[2]), match[3].lower())
+            if key:
+                sums[key] = sums.get(key, 0.0) + value
+    if not sums:
+        return None
+    loads = []
+    for column in range(COLUMNS):
+        if (column, "p") not in sums or (column, "n") not in sums or (column, "source") not in sums:
+            raise ValueError(f"the netlist holds no wiring on column {column}'s bitlines or source line")
+        loads.append(Loads(sums[(column, "p")], sums[(column, "n")], sums.get((column, "p_preb"), 0.0),
+                           sums.get((column, "n_preb"), 0.0), sums.get((column, "pair"), 0.0), sums[(column, "source")]))
+    return loads
 
 
 def _device(column, row, side):
@@ -80,9 +148,10 @@ def _search(case, vdd):
     return lines
 
 
-def deck(header_path, netlist_path, vdd):
+def deck(header_path, loads, vdd):
     """The bench: sixteen columns, each with its sixteen cells, one row of them driven, a search for every column's flip point in each case."""
-    lines = ["* pipit-tag column offset", f'.include "{header_path}"', f'.include "{netlist_path}"', ""]
+    lines = ["* pipit-tag column offset", f'.include "{header_path}"', f'.include "{DESIGN / "pt_cell.spice"}"',
+             f'.include "{DESIGN / "pt_column.spice"}"', ""]
     lines += ["* supply and gate common mode",
               "VSUP rail 0 {vdd}",
               "IREP rail rep 40u"]
@@ -104,8 +173,16 @@ def deck(header_path, netlist_path, vdd):
                   f"RGN{column} gni{column} gn{column} 2k",
                   f"XCELL{column}_0 blp{column} bln{column} gp{column} gn{column} cs{column} 0 pt_cell"]
         lines += [f"XCELL{column}_{row} blp{column} bln{column} 0 0 cs{column} 0 pt_cell" for row in range(1, ROWS)]
-        lines += [f"CWP{column} blp{column} 0 10f", f"CWN{column} bln{column} 0 10f", f"CWS{column} cs{column} 0 10f",
-                  f"XCOL{column} blp{column} bln{column} cs{column} preb sae sa{column} rail rail 0 pt_column",
+        wiring = loads[column]
+        lines += [f"CWP{column} blp{column} 0 {wiring.positive * 1e15:.3f}f",
+                  f"CWN{column} bln{column} 0 {wiring.negative * 1e15:.3f}f",
+                  f"CWS{column} cs{column} 0 {wiring.source * 1e15:.3f}f"]
+        for name, nodes, value in (("CKP", f"blp{column} preb", wiring.positive_preb),
+                                   ("CKN", f"bln{column} preb", wiring.negative_preb),
+                                   ("CBL", f"blp{column} bln{column}", wiring.pair)):
+            if value:
+                lines.append(f"{name}{column} {nodes} {value * 1e15:.3f}f")
+        lines += [f"XCOL{column} blp{column} bln{column} cs{column} preb sae sa{column} rail rail 0 pt_column",
                   f"CL{column} sa{column} 0 5f"]
 
         # Every transient skips the operating point and starts with the bitlines precharged, because

@@ -177,9 +177,9 @@ def test_ratio_needs_mismatch():
 
 
 def test_deck_searches_every_column():
-    text = offset.deck("header.spice", "cells.spice", 1.8)
-    assert text.count("pt_column") == offset.COLUMNS
-    assert text.count("pt_cell") == offset.COLUMNS * offset.ROWS
+    text = offset.deck("header.spice", [offset.ESTIMATED] * offset.COLUMNS, 1.8)
+    assert text.count(" pt_column\n") == offset.COLUMNS
+    assert text.count(" pt_cell\n") == offset.COLUMNS * offset.ROWS
     assert f"repeat {offset.SEARCH_STEPS['']}" in text
     assert "if out15 > 0.9" in text
     assert "if out_weak15 > 0.9" in text and "if out_strong15 > 0.9" in text
@@ -187,16 +187,16 @@ def test_deck_searches_every_column():
 
 
 def test_deck_shares_a_source_line_per_column():
-    lines = offset.deck("header.spice", "cells.spice", 1.8).splitlines()
+    lines = offset.deck("header.spice", [offset.ESTIMATED] * offset.COLUMNS, 1.8).splitlines()
     for column in (0, 15):
         cells = [line for line in lines if line.startswith(f"XCELL{column}_")]
         assert len(cells) == offset.ROWS and all(line.split()[5:7] == [f"cs{column}", "0"] for line in cells)
-        assert f"CWS{column} cs{column} 0 10f" in lines
+        assert f"CWS{column} cs{column} 0 23.000f" in lines
         assert f"XCOL{column} blp{column} bln{column} cs{column} preb sae sa{column} rail rail 0 pt_column" in lines
 
 
 def test_deck_moves_the_gate_common_mode_down_for_weak_cells():
-    text = offset.deck("header.spice", "cells.spice", 1.8)
+    text = offset.deck("header.spice", [offset.ESTIMATED] * offset.COLUMNS, 1.8)
     places = [text.index(line) for line in ("alter vup dc = 0.0380", "print flip0",
                                             "alter vup dc = -0.0420", "print flip_weak0",
                                             "alter vup dc = 0.1180", "print flip_strong0")]
@@ -211,8 +211,62 @@ def test_sense_timing():
     assert offset.SENSE_EDGE - offset.PRECHARGE_END == pytest.approx(2.5e-9)
     assert offset.SENSE_EDGE - 20e-12 < offset.SENSE_AT < offset.SENSE_EDGE
     assert offset.SENSE_EDGE + 1.7e-9 < offset.DECIDE_AT < offset.STOP
-    text = offset.deck("header.spice", "cells.spice", 1.8)
+    text = offset.deck("header.spice", [offset.ESTIMATED] * offset.COLUMNS, 1.8)
     assert "meas tran out_weak7 find v(sa7) at=7.3n" in text
     assert "meas tran linen_strong7 find v(bln7) at=4.99n" in text
     assert "pulse(0 {vdd} 2.5n " in text and "pulse(0 {vdd} 5n " in text
     assert "tran 0.1n 7.5n uic" in text and ".ic v(blp9)=1.8 v(bln9)=1.8 v(cs9)=0" in text
+
+
+def extracted(skip=None, value="2e-15"):
+    """A flat netlist in the extractor's style: every column's bitlines, source line and their neighbours."""
+    lines = ["* pt_core, extracted by Magic", ".subckt pt_core PREB SAE VSS"]
+    for column in range(offset.COLUMNS):
+        if column == skip:
+            continue
+        lines += [f"Cw{column}a bl{column}p VSS 20e-15", f"Cw{column}b VSS bl{column}n 21e-15",
+                  f"Cw{column}c bl{column}p PREB 1e-15", f"Cw{column}d PREB bl{column}n 0.5e-15",
+                  f"Cw{column}e bl{column}n bl{column}p {value}", f"Cw{column}f cs{column} bl{column}p 3e-15",
+                  f"Cw{column}g GP3 bl{column}n 0.25e-15"]
+    lines += ["X0 bl0p GN0 cs0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def test_wire_loads_sum_each_net():
+    loads = offset.wire_loads(extracted())
+    assert len(loads) == offset.COLUMNS
+    first = loads[0]
+    # the source line's coupling counts on both nets, to ground from each
+    assert first.positive == pytest.approx(23e-15)
+    assert first.negative == pytest.approx(21.25e-15)
+    assert first.positive_preb == pytest.approx(1e-15) and first.negative_preb == pytest.approx(0.5e-15)
+    assert first.pair == pytest.approx(2e-15)
+    assert first.source == pytest.approx(3e-15)
+
+
+def test_wire_loads_read_units():
+    assert offset.wire_loads(extracted(value="4f"))[7].pair == pytest.approx(4e-15)
+    assert offset.wire_loads(extracted(value="0.004p"))[7].pair == pytest.approx(4e-15)
+
+
+def test_wire_loads_of_a_schematic_are_none():
+    text = (offset.DESIGN / "pt_core.spice").read_text()
+    assert offset.wire_loads(text) is None
+
+
+def test_wire_loads_fail_on_a_missing_column_or_a_garbled_value():
+    with pytest.raises(ValueError, match="column 9"):
+        offset.wire_loads(extracted(skip=9))
+    with pytest.raises(ValueError, match="capacitance"):
+        offset.wire_loads(extracted(value="2x-15"))
+
+
+def test_deck_carries_each_column_own_wiring():
+    loads = offset.wire_loads(extracted())
+    loads[4] = offset.Loads(30e-15, 31e-15, 0.0, 2e-15, 0.0, 25e-15)
+    lines = offset.deck("header.spice", loads, 1.8).splitlines()
+    assert "CWP4 blp4 0 30.000f" in lines and "CWN4 bln4 0 31.000f" in lines
+    assert "CKN4 bln4 preb 2.000f" in lines and "CWS4 cs4 0 25.000f" in lines
+    assert not any(line.startswith(("CKP4 ", "CBL4 ")) for line in lines)
+    assert "CBL3 blp3 bln3 2.000f" in lines and "CKP3 blp3 preb 1.000f" in lines
+    assert f'.include "{offset.DESIGN / "pt_column.spice"}"' in lines
