@@ -1,6 +1,7 @@
 """Typical enrollment against a field read at another corner, with the same mismatch seed."""
 
 import re
+from pathlib import Path
 
 from . import spice
 from .read import level
@@ -72,6 +73,26 @@ def stop_time():
     return word_start(WORDS) + PERIOD
 
 
+def probe_devices(netlist):
+    """Each probe cell's N and P device as ngspice names them: by hierarchy in the schematic, by their nets in the
+    flat extracted core, whose devices carry the extractor's numbers."""
+    if re.search(r"(?im)^\.subckt\s+pt_row\b", netlist):
+        return [(f"xr{row}.xc{column}.xmn", f"xr{row}.xc{column}.xmp") for row, column in PROBE_CELLS]
+    devices = [line.split() for line in netlist.splitlines() if line[:1] in "Xx" and len(line.split()) >= 6]
+    found = []
+    for row, column in PROBE_CELLS:
+        pair = []
+        for side in "np":
+            bitline, gate = f"bl{column}{side}", f"g{side}{row}"
+            named = [fields[0].lower() for fields in devices
+                     if fields[2].lower() == gate and bitline in (fields[1].lower(), fields[3].lower())]
+            if len(named) != 1:
+                raise ValueError(f"the netlist holds {len(named)} devices on {bitline} gated by {gate.upper()}, not one")
+            pair.append(named[0])
+        found.append(tuple(pair))
+    return found
+
+
 def deck(header_path, netlist_path, step, data_name):
     lines = [f"* pipit-tag stability pass at step {step}", f'.include "{header_path}"', f'.include "{netlist_path}"', "",
              "VVDD vdd 0 {vdd}", "VPD pd 0 0", "",
@@ -95,9 +116,8 @@ def deck(header_path, netlist_path, step, data_name):
     saved = [f"v(sa{column})" for column in range(COLUMNS)]
     saved += [f"v(xcore.bl{column}{side})" for column in range(COLUMNS) for side in "pn"]
     probes = []
-    for row, column in PROBE_CELLS:
-        for side in "np":
-            probes.append(f"@m.xcore.xr{row}.xc{column}.xm{side}.msky130_fd_pr__nfet_01v8[delvto]")
+    for devices in probe_devices(Path(netlist_path).read_text()):
+        probes += [f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8[delvto]" for device in devices]
     control = [".control", "set num_threads=1", "op"]
     for index, (row, column) in enumerate(PROBE_CELLS):
         control += [f"let probe{index} = {probes[2 * index]} - {probes[2 * index + 1]}", f"print probe{index}"]

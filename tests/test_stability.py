@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from pipit_tag import stability
@@ -68,3 +70,37 @@ def test_undecided_reads_in_both_orders():
     # Undecided at enrollment is not enrolled; undecided in the field is a flip.
     assert stability.flips(undecided, stable_zero) == (0, 255)
     assert stability.flips(stable_zero, undecided) == (1, 256)
+
+
+def flat_core(skip=None, extra=None, swapped=False):
+    """A flat core in the extractor's style, with each probe cell's two devices under made-up numbers."""
+    lines = [".subckt pt_core GP0 GN0 PREB SAE VSS"]
+    for index, (row, column) in enumerate(stability.PROBE_CELLS):
+        for side, number in (("n", 100 + index), ("p", 200 + index)):
+            if (row, column, side) == skip:
+                continue
+            ends = [f"cs{column}", f"bl{column}{side}"] if swapped else [f"bl{column}{side}", f"cs{column}"]
+            lines.append(f"X{number} {ends[0]} G{side.upper()}{row} {ends[1]} VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+            # the same column's cell one row down, and the row's cell one column over
+            lines.append(f"X{number + 50} bl{column}{side} G{side.upper()}{row + 1} cs{column} VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+            lines.append(f"X{number + 70} bl{column + 1}{side} G{side.upper()}{row} cs{column + 1} VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+    if extra:
+        lines.append(extra)
+    return "\n".join(lines + ["Cw0 bl0p VSS 1e-15", ".ends"]) + "\n"
+
+
+def test_probe_devices_by_hierarchy_in_the_schematic():
+    text = (Path(__file__).resolve().parent.parent / "design/pt_core.spice").read_text()
+    assert stability.probe_devices(text)[1] == ("xr5.xc9.xmn", "xr5.xc9.xmp")
+
+
+def test_probe_devices_by_their_nets_in_the_extracted_core():
+    assert stability.probe_devices(flat_core()) == [("x100", "x200"), ("x101", "x201"), ("x102", "x202")]
+    assert stability.probe_devices(flat_core(swapped=True))[2] == ("x102", "x202")
+
+
+def test_probe_devices_fail_when_missing_or_twice():
+    with pytest.raises(ValueError, match="bl9p"):
+        stability.probe_devices(flat_core(skip=(5, 9, "p")))
+    with pytest.raises(ValueError, match="2 devices"):
+        stability.probe_devices(flat_core(extra="X999 cs0 GN0 bl0n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"))
