@@ -220,24 +220,26 @@ proc tap_strip {diffusion contact y width {inset 0}} {
 # The column is a stack of device rows with a channel of horizontal metal2 tracks between
 # each two. A row sends its gates to the channel on one side and its sources and drains to
 # the other, so that facing rows share a channel: the NOR latch's NMOS and PMOS their gates,
-# the StrongARM's PMOS and latch NMOS their gates, its NMOS rows their drains. A terminal
-# reaches its track on a straight metal1 stub, a track runs only as far as its stubs and
-# spine, and a net on more than one track gets a metal3 spine placed where it adds least
-# track. Starred nets run the whole width of the tile and join the neighbouring columns.
+# the StrongARM's PMOS and latch NMOS their gates, its NMOS rows their drains. A flipped
+# device turns the other way, which keeps CLK in one channel. A terminal reaches its track
+# on a straight metal1 stub, a track runs only as far as its stubs and spine, and a net on
+# more than one track gets a metal3 spine placed where it adds least track. Starred nets run
+# the whole width of the tile and join the neighbouring columns.
 #
-# Pairs stay mirrored: each row is symmetric about the axis, OUT1 and OUT2, X1 and X2,
-# SET and RESET get spines at mirrored offsets, and in each channel the two tracks of a
-# pair run side by side over mirrored spans with a quiet track on either side. A clock or
-# an output beside only one of them showed up as a 30 to 40 mV offset in the extracted core.
-# SAE and PREB each cross the core on one track only, since every full-width track adds
-# to the sequencer's load.
+# Pairs stay mirrored. Each row is symmetric about the axis, so the local clock, footer and
+# tail come in halves and the input pair is interdigitated, which makes X1 and X2 mirror
+# images. OUT1 and OUT2, X1 and X2, SET and RESET get spines at mirrored offsets, and in
+# each channel the two members run on one level each side of the axis or side by side
+# between quiet tracks. A clock or an output beside only one of them showed up as a 30 to
+# 40 mV offset in the extracted core. SAE and PREB each cross the core on one track only,
+# since every full-width track adds to the sequencer's load.
 set p8 sky130_fd_pr__pfet_01v8
 set pl sky130_fd_pr__pfet_01v8_lvt
 set n8 sky130_fd_pr__nfet_01v8
 set nl sky130_fd_pr__nfet_01v8_lvt
 
 # From the bottom: channel, row, channel ... channel. A row is its type, tap net, gate side
-# and devices {label model size west gate east}, with - leaving a device's room empty.
+# and devices {label model size west gate east ?flip?}.
 set stack [list \
     [list channel {SA_OUT *VSS HOLDI HOLD HOLDB}] \
     [list row hold_nmos n VSS up [list \
@@ -422,10 +424,6 @@ proc column {cell width} {
                 lassign [list $drain_channel $gate_channel] device_gate_channel device_drain_channel
             }
             set name [device $model $w $l $device_gates]
-            if {$label eq "-"} {
-                set x [expr {$x + [get $name right] - [get $name left] + $::gap}]
-                continue
-            }
             set origin_x [expr {$x - [get $name left]}]
             set origin_y [expr {$base($index) - [get $name bottom]}]
             place $cell $name $origin_x $origin_y
