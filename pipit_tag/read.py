@@ -140,10 +140,13 @@ def judge(waves, vdd, window, words=WORDS):
     counts = Counts()
     for word in range(words):
         reads = []
-        for sense_edge, latch_edge, sign in ((3, 4, 1), (6, 7, -1)):
+        # Each decision is read just before the edge that closes the latch taking it: the code latches
+        # close as the - read's precharge ends (E5), and the mask latches stay open while DONE is high,
+        # until the next word's first edge (E8).
+        for sense_edge, capture_edge, sign in ((3, 5, 1), (6, 8, -1)):
             fire = sense_time(waves, word, sense_edge, vdd)
             modes = []
-            decisions = [level(waves.at(f"v(xdut.sa{column})", edge(word, latch_edge) - 0.1 * PERIOD), vdd) for column in range(COLUMNS)]
+            decisions = [level(waves.at(f"v(xdut.sa{column})", edge(word, capture_edge) - 0.1 * PERIOD), vdd) for column in range(COLUMNS)]
             reads.append(decisions)
             for column, decision in enumerate(decisions):
                 positive = waves.at(f"v(xdut.xcore.bl{column}p)", fire)

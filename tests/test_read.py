@@ -396,3 +396,19 @@ def test_polarity_deck_timing_matches():
     deck = (ROOT / "benches/polarity.sp").read_text()
     assert f"pulse(0 {{vdd}} {read.FIRST_EDGE * 1e9:g}n 80p 80p 1.17n {read.PERIOD * 1e9:g}n)" in deck
     assert f"pulse(0 {{vdd}} {(read.address_change(1)) * 1e9:g}n" in deck
+
+
+@pytest.mark.parametrize("index, capture", [(0, 5), (1, 8)])
+def test_decision_is_read_where_the_latch_closes(index, capture):
+    # column 4 of word 6 settles one period late: still right if it settles before the latch closes
+    fire = read.edge(6, 3 + 3 * index)
+    waves = synthetic()
+    name = "v(xdut.sa4)"
+    value = waves.at(name, fire + 2e-9)
+    waves.signals[name][during(fire + 0.5e-9, read.edge(6, capture) - 0.5e-9)] = VDD / 2
+    counts = read.judge(waves, VDD, WINDOW)
+    assert (counts.undecided, counts.decisions) == (0, 0)
+    # and counted once it is still between the rails when the latch closes
+    waves.signals[name][during(fire + 0.5e-9, read.edge(6, capture) + 0.1e-9)] = VDD / 2
+    assert read.judge(waves, VDD, WINDOW).undecided == 1
+    assert value in (0.0, VDD)
