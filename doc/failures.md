@@ -130,7 +130,7 @@ The first core layout to pass LVS read four decisions against the split in each 
 ## Core bench rows driven at the typical levels
 The core bench first drove every corner with the row levels that pt_bias gives at tt. The bias block bench run at each corner puts them 115 to 155 mV higher at ss and fs (-40 C) and 90 to 140 mV lower at ff and sf (85 C), because the replicas follow the cells' threshold. With the typical levels the cells hardly conducted at -40 C, and the bench counted 64 to 87 common modes out of their windows at ss and 58 to 68 at fs (extracted core, two samples each). The bench now drives each corner's own levels, and fs reads without error.
 
-## StrongARM reset and SA output late at ss in the extracted core (open)
+## StrongARM reset and SA output late at ss in the extracted core
 In the layout SAEB and CLK carry 13 to 15 fF of wiring and SET, RESET, HOLD and HOLDB 10 to 13 fF, where the schematic has only device loads. The local clock's 0.42 um inverters and the 0.84 um NOR latch are sized for the schematic. In the core bench at ss (extracted, no mismatch) CLK fell about 1.5 ns after SAE, so the StrongARM's reset ran into the next read's precharge and kicked the bitlines of the -dVR read to 1.72 to 1.75 V, above VDDV, where the 0.5 um precharge switches could not bring them back before PREB rose. SA followed OUT1 about 1.6 ns after a decision that itself took 1.35 ns, so it settled about 3.0 ns after SAE against the 2.25 ns at which it is sampled. A PMOS row of the latch's own over its NMOS, the local clock beside its spines and quiet tracks between the clock nets cut that wiring by 13 to 37 %, but the core bench at ss still counts 27 to 32 late outputs a sample. The fix belongs in pt_column: a stronger falling edge for SAEB and CLK, and a faster set-reset latch and buffer.
 
 Three attempts so far, each in the core bench on the extracted core (`signoff sim signoff/pt_core.toml core`, two samples, Gear integration):
@@ -143,8 +143,17 @@ Three attempts so far, each in the core bench on the extracted core (`signoff si
 
 The third step gained nothing and loads OUT1 and OUT2, so the column keeps the second. What is left at ss are decisions on splits of 8 to 27 mV whose SA crosses half the supply 2.23 and 2.41 ns after SAE, where the bench samples it at 2.18 ns, and one read whose outputs sat between the rails. The regeneration itself is slow there, with the wiring on X1, X2, OUT1 and OUT2 of the drawn column.
 
-## Macro read at tt on the extracted core (open)
+The redrawn core of commit b422a1f closed it. Its column is a stack of seven mirror-symmetric device rows, 16.56 um wide instead of 23.46 um, whose tracks run only as far as their stubs and spines. The column's own nets carry 109 fF of wiring instead of 150 fF (OUT1 and OUT2 8.4 fF each instead of 18.2), and the core bench on the extracted core (`signoff sim signoff/pt_core.toml core`, two samples) counts no error at any of the five corners.
+
+One step of that redraw left a lone VSS spine between X2's spine and a CLK spine, so X1 took 1.72 fF from CLK against 0.09 fF for X2. The core bench at tt (commit 30f6250) then read 3 decisions against splits of 31 to 57 mV in each sample, all of one sign. Every row is now mirror-symmetric, the supplies and clocks have a spine on each side of the axis, and the input pair is interdigitated, so every switching net couples to both members of each pair within 0.05 fF.
+
+## Macro read on the extracted core
 With pt_core simulated from its layout, the read at tt (`signoff sim signoff/pipit_tag.toml read --corner tt`, two samples) counts 46 and 66 errors. Of these 31 to 46 are code or mask outputs and 14 to 20 are reads whose SA sat between the rails when sampled, with 0 and 1 decisions against the split and no common-mode or row error. The extracted core carries 5.5 pF of wiring. SAE loads the sequencer's driver with 146 fF and rises from 10 to 90 % in 0.37 to 0.38 ns, and the slowest columns' SA crosses half the supply up to 2.46 ns after the sense edge, where the sequencer samples it at 2.25 ns. The same wiring raises the read energy to 1.69 to 1.71 pJ a bit against the limit of 1 pJ, with each row line at 69 fF and PREB at 217 fF. The fixes lie in the column's local clock and set-reset latch, in the drive of SAE, and in a denser core.
+
+
+With the redrawn core (commit b422a1f, 4.48 pF of wiring) the read at tt counted 0 and 2 errors, both a weak pair's common mode 3 to 9 mV above the window's top of 1.785 V, which came from the column bench with 10 fF bitlines (see "Column bench loaded with 10 fF"). Energy was 1.43 to 1.44 pJ a bit and access 19.52 ns (signoff sim, tt, two samples, pt_core from its layout).
+
+At ss the same read (commit 9521ce1 with pt_core from its layout, signoff sim, two samples) counted 398 and 454 errors, 103 to 108 of them decisions against the split and 36 to 57 undecided. A first word run again with VDDV, SAE and column 0's clock saved showed why. At ss SAE reaches half the supply 0.8 ns after the clock edge and takes 0.55 ns from 10 to 90 %, as buf_8 drives 104 fF of wiring and sixteen local clocks, so a column's own clock rises 1.2 ns after the edge. The read judge took each decision 0.25 ns before the next edge (E4 and E7), where the sequencer's code and mask latches no longer close. Since the sequencer rework the code latches close as the minus read's precharge ends (E5) and the mask latches stay open while DONE is high, until E8. Read at those times, every decision of both samples followed its split and none was undecided, and every code output matched its split. The judge now reads each decision just before its latch closes, and the output check still counts any code or mask that a late decision left wrong. What remains at ss are 10 and 16 row-gate splits of the minus read 5.3 to 8.3 % short of the string's, on row lines that now carry 50 fF each (26 fF of it between GP and GN), against 5 %.
 
 ## Leakage averaged before the powered-down macro settles
 The leakage bench ramped the supplies from 0 V with PD high and averaged the current 200 to 300 ns later. The crossings run (make crossings) found 138.7 and 143.7 nA at ss, -40 C and 1.62 V with typical and with low passives, and the same deck run on to 2 us fell to 11.5 nA and was still falling, so the window measured floating nodes charging, not leakage. The bench now runs to 4 us and averages from 3.5 to 4 us. At ff (signoff sim, schematic) it reads 11.9 nA there and 13.7 nA from 2.5 to 3 us, so the current still falls by about 13 % a microsecond and the figure is an upper bound; at ss, -40 C and 1.62 V it reads 7.5 nA.
@@ -163,3 +172,9 @@ To save read energy the eight inverters that drive the bias string's NMOS tap sw
 
 ## Column bench loaded with 10 fF
 The column and strong benches loaded each bitline and the source line with 10 fF of estimated wiring. The drawn core carries about 30 fF on each bitline, of which 1 fF runs beside PREB, and 23 fF on the source line (pt_core extracted by `signoff run signoff/pt_core.toml --only pex`, summing each net's capacitors). The macro's read at tt on the extracted core then counted 6 common modes above the window in sample 2, up to 1.801 V against a top of 1.785 V, with every decision and output right. PREB's rising edge lifts bitlines that the cells hardly pull above VDDV, and the heavier bitlines drop less by SAE. With the drawn core's loads the column bench (signoff sim, schematic, five corners) puts the top of the window 42 to 72 mV higher, and the gain of a pair 80 mV weak falls from 2.37 to 1.50 at ss, still above 1.4. Both benches now carry the drawn core's wiring, and the read judge's windows come from that run. The mean window's top now lies above VDD at ss (1.623 V at 1.62 V), so its unit test checks it against the top of the column window instead, which a read without reference current reaches.
+
+## Read energy on the extracted core (open)
+On the schematic, which carries no wiring, the read draws 0.89 pJ a bit at tt. On the drawn core it draws 1.69 to 1.71 pJ a bit as first drawn (5.49 pF of wiring) and 1.43 to 1.44 pJ a bit as redrawn (commit b422a1f, 4.48 pF), both by `signoff sim signoff/pipit_tag.toml read --corner tt` with pt_core from its layout, two samples. Every column net switches rail to rail in both reads of a word, so each femtofarad of a column's switching wiring costs about 0.007 pJ a bit, and the redrawn column still carries 109 fF (SAEB 14.5 fF, CLK 11.2 fF, OUT1, OUT2, X1 and X2 about 8 fF each). PREB and SAE add 120 and 104 fF. To stay under 1 pJ the whole read may add only 0.11 pJ a bit to the schematic's figure, about 17 fF of switched wiring a column, which no drawn column of this size reaches. The energy row is missed on the extracted core until the column's switched capacitance comes down, for example with a smaller StrongARM and latch or a local clock shared by two columns.
+
+## Column offset of weak pairs on the drawn core's bitlines (open)
+With each column's bitline and source-line wiring summed from the extracted core (offset bench, `signoff sim signoff/pipit_tag.toml offset --corner ss`, commit dbf04d3 with pt_core from its layout, two samples, 26 fF a bitline), ratio_weak at ss is 0.242 and 0.260 against 0.2, where the bench's 10 fF estimates had given 0.135. The amplifier's own offset at the top of the window is 12.6 to 14.3 mV at the bitlines, and a pair 80 mV weak now makes only 1.5 times its gate difference at SAE (column bench at ss), so the offset referred to its gates is 17 to 21 mV. The bitline's devices carry about 35 fF of their own (the 2/1 um load diode and the cross pair's gate, the input pair's gate), so the wiring cuts the gain by about 40 %. Raising the gate common mode of the offset deck by 10 and 20 mV in a run by hand (plain ngspice, another mismatch draw) cut the weak pairs' offset at the gate by about 16 % for each 10 mV. No design change is made yet. The candidates are a higher centre tap for the rows, smaller load devices, and lighter array bitlines.
