@@ -17,13 +17,16 @@ XNB stack b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.
 * select
 Xnand gate high off VDDV VDD VSS pt_decoder_nand2 wn=1.26 wp=1.26 $ clamps plus one inverter
 Xon off on VDDV VDD VSS pt_decoder_inv wn=1.26 wp=2.52 $ two 3 um NMOS gates
-Xonb on onb VDDV VDD VSS pt_decoder_inv wn=1.26 wp=2.52 $ two 4 um long PMOS gates
+Xonb on onb VDDV VDD VSS pt_decoder_inv wn=1.26 wp=2.52 $ two 8 um long PMOS gates
 
 * row switches
+* While the cells conduct, the bitlines' slew pulls each row line through the cells' gate overlap,
+* and unequally on GP and GN for a one-sided word. The PMOS is 8 um because at 4 um that pull
+* held a row at ss 1.2 mV (3 % of 2ku) off its split at SAE.
 XSPN VGP on GP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wider loads VGP more than it gains
-XSPP VGP onb GP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the row alone near 0.95 V
+XSPP VGP onb GP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the row alone near 0.95 V
 XSNN VGN on GN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XSPN
-XSNP VGN onb GN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSPP
+XSNP VGN onb GN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XSPP
 
 * clamps
 XCP GP off VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ row under 5 mV in 0.6 ns at ss
