@@ -38,7 +38,9 @@ CPREB PREB VSS 100f
 CSAE SAE VSS 100f
 .ends rows
 
-* one row line's cells, drains and sources at VSS, with the core's 10 fF of estimated wire
+* one row line's cells, drains and sources at VSS, with the drawn core's wiring
+* The extracted core puts 69 fF on each row line, 40 fF of it to the other line of its row.
+* The polarity flip swings that coupling by twice the split, so the bench carries it as drawn.
 .subckt row_load GP GN VSS
 XP0 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN0 VSS GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -72,8 +74,9 @@ XP14 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XN14 VSS GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP15 VSS GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN15 VSS GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CWP GP VSS 10f
-CWN GN VSS 10f
+CWP GP VSS 29f
+CWN GN VSS 29f
+CWC GP GN 40f
 .ends row_load
 
 * supplies: the macro's pin, and the bench's own reference
