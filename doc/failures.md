@@ -6,7 +6,7 @@ Each entry names the run that showed the failure, its cause and the fix. Runs ar
 A column trial at ss, -40 C, 1.62 V with both cell devices 3.5 sigma strong pulled both bitlines to 0.61 V. That is under the StrongARM's input threshold, so the amplifier did not decide within the cycle and the latch kept its old value. The first clamp was an lvt follower 0.42 um wide. It is now 2 um wide, and the same trial leaves the bitlines at 0.79 V with a decision in 1.75 ns (benches/strong.sp, ss, plain models).
 
 ## Row settling slower than its budget
-The decoder block bench at ss, -40 C, 1.62 V settles a selected row to 1 % in 1.31 ns at a 0.8 V common mode and 1.53 ns at 0.95 V, against a 1 ns budget. With 1 um switches it took 2.2 and 3.0 ns, because an lvt switch passing a mid-rail voltage at ss and -40 C is about 20 kOhm um. The switches are now 3 um NMOS and 4 um PMOS, the flat optimum between on-resistance and the junction capacitance that sixteen switch pairs put on VGP and VGN. Each row line carries about 29 fF, not the 20 fF of the budget, so a select draws 45 to 58 fC where the budget allowed 24 fC.
+The decoder block bench at ss, -40 C, 1.62 V settles a selected row to 1 % in 1.31 ns at a 0.8 V common mode and 1.53 ns at 0.95 V, against a 1 ns budget. With 1 um switches it took 2.2 and 3.0 ns, because an lvt switch passing a mid-rail voltage at ss and -40 C is about 20 kOhm um. The switches are now 3 um NMOS and 4 um PMOS, the flat optimum between on-resistance and the junction capacitance that sixteen switch pairs put on VGP and VGN. The PMOS switches were later widened to 8 um (see "Row gates pulled by the bitlines at ss"). Each row line carries about 29 fF, not the 20 fF of the budget, so a select draws 45 to 58 fC where the budget allowed 24 fC.
 
 The bias block bench shows the same at its output. At ss with high resistors, VGP - VGN reaches 1 % of 2ku 4.4 ns after a select and 6.0 ns after a polarity change, against the 5 ns between those events and the sense edge. At the sense edge the split is 2.1 % (step 1) to 3.4 % (step 4) short of nominal after a polarity change. The read bench allows 5 %, and this stays open against the 1 % budget.
 
@@ -168,7 +168,14 @@ The first six words of sample 1 were then run by hand on four more netlists. The
 
 Every one of these reads ran with the trapezoidal rule. With Gear integration (design failures log, "Decisions against the split at the cold and skewed corners") the read at tt of the rework of commit 37fad49, on the column sized for the drawn core's wiring, counted no error in either sample at 0.894 and 0.889 pJ a bit (signoff sim, schematic). The sequencer is the rework again.
 ## Tap decode inverters made minimum size
-To save read energy the eight inverters that drive the bias string's NMOS tap switches were cut to minimum size, which energy_rows put at 0.003 pJ a bit. The CI run of commit 332b92b then counted one error at ss, sample 1: the minus read of word 11 took its gate split 5.2 % off the string's own 2k·u, against the 5 % that the read judge allows. The same read had 4.8 % in the CI run before with the larger inverters, so the polarity flip at ss has little margin in any case. The inverters are three times minimum again, but the CI run of commit 5d2a79c with them still read 5.2 % there, so the inverters were not the cause. The rest of what changed between the two CI runs (Gear integration, the sequencer rework and the column's larger local clock) has not been separated yet, and the read row stays open on this one read.
+To save read energy the eight inverters that drive the bias string's NMOS tap switches were cut to minimum size, which energy_rows put at 0.003 pJ a bit. The CI run of commit 332b92b then counted one error at ss, sample 1: the minus read of word 11 took its gate split 5.2 % off the string's own 2k·u, against the 5 % that the read judge allows. The same read had 4.8 % in the CI run before with the larger inverters, so the polarity flip at ss has little margin in any case. The inverters are three times minimum again, but the CI run of commit 5d2a79c with them still read 5.2 % there, so the inverters were not the cause. The rest of what changed between the two CI runs (Gear integration, the sequencer rework and the column's larger local clock) was not separated. The cause was the bitlines' pull on the row lines (next section), and the inverters are back at minimum.
+
+
+## Row gates pulled by the bitlines at ss
+The same read of word 11 at ss, sample 1 (signoff's own deck of commit 5007ae1, schematic, Gear, run again with VGP, VGN and the taps saved) showed that the polarity flip had settled to 4 % by the time PREB rose. The error built up while the cells conducted. In word 11 the BLN lines fell at about 0.27 V/ns and the BLP lines at about 0.1 V/ns, and each row line is pulled through its sixteen cells' gate overlap, so GN11 sat 2.2 mV below VGN and GP11 1.0 mV below VGP, and VGP - VGN was itself 0.7 mV short through the tap switches. At ss and -40 C, with the rows near 0.9 V, the NMOS switches are off, a 4 um row PMOS is 6.5 kOhm and an 8 um tap PMOS 3.2 kOhm. Mismatch enters only through the word's bit pattern, and the polarity bench, which has no bitlines, reads within 0.5 %. The row PMOS switches are now 8 um and the tap PMOS switches 16 um, and the tap decode inverters went back to minimum to pay for the wider gates. The read at ss (`signoff sim signoff/pipit_tag.toml read --corner ss`, commit 06085de, schematic, two samples) counts no error, with the worst row 2.32 % off, and energy_rows at tt rose by 0.0043 pJ a bit.
+
+## Polarity flip on drawn row lines
+The drawn core puts 69 fF on each row line as first drawn, 40 fF of it between GP and GN, and the flip swings that coupling by twice the split. The polarity bench with these loads read a row at ss 10.3 % off 2ku at SAE with the old switches, and 1.6 % with the new ones (2.0 % on the plus read). The bench now carries these loads (commit fb6c8af). The redrawn core has 50 fF on each line, 26 fF of it between GP and GN.
 
 ## Column bench loaded with 10 fF
 The column and strong benches loaded each bitline and the source line with 10 fF of estimated wiring. The drawn core carries about 30 fF on each bitline, of which 1 fF runs beside PREB, and 23 fF on the source line (pt_core extracted by `signoff run signoff/pt_core.toml --only pex`, summing each net's capacitors). The macro's read at tt on the extracted core then counted 6 common modes above the window in sample 2, up to 1.801 V against a top of 1.785 V, with every decision and output right. PREB's rising edge lifts bitlines that the cells hardly pull above VDDV, and the heavier bitlines drop less by SAE. With the drawn core's loads the column bench (signoff sim, schematic, five corners) puts the top of the window 42 to 72 mV higher, and the gain of a pair 80 mV weak falls from 2.37 to 1.50 at ss, still above 1.4. Both benches now carry the drawn core's wiring, and the read judge's windows come from that run. The mean window's top now lies above VDD at ss (1.623 V at 1.62 V), so its unit test checks it against the top of the column window instead, which a read without reference current reaches.
