@@ -53,7 +53,7 @@ The reworked macro read at 0.889 and 0.882 pJ a bit (1308533) and 0.871 and 0.86
 
 ### pt_bias
 
-The eight inverters that drive the NMOS tap switches are minimum size again, and each drives only two 1 um NMOS gates. The tap PMOS switches are 16 um and the row PMOS switches 8 um, since the bitlines pull the row lines through the cells' gate overlap (design failures log, "Row gates pulled by the bitlines at ss"). energy_rows at tt put the decoder at 0.0204 pJ a bit and the bias logic at 0.0214 with them, 0.0043 pJ a bit more than before (commit 06085de). At minimum size energy_rows put the bias logic at 0.018 pJ a bit instead of 0.021 (b97c91d against f210fa4), and the read at tt counted no error. But in the CI run of commit 332b92b the minus read of word 11 at ss (sample 1) took its gate split 5.2 % off the string's, against the read judge's 5 %, where the old inverters had left 4.8 % in the CI run before. The inverters are back at three times minimum, since they saved only 0.003 pJ a bit, so the Gear reads of 3b542fc in the tables above ran with the smaller inverters.
+The eight inverters that drive the NMOS tap switches are minimum size again, and each drives only two 1 um NMOS gates. The tap PMOS switches are 16 um and the row PMOS switches 8 um, since the bitlines pull the row lines through the cells' gate overlap (design failures log, "Row gates pulled by the bitlines at ss"). energy_rows at tt put the decoder at 0.0204 pJ a bit and the bias logic at 0.0214 with them, 0.0043 pJ a bit more than before (commit 06085de). The minimum inverters alone had put the bias logic at 0.018 pJ a bit instead of 0.021 (b97c91d against f210fa4). The Gear reads of 3b542fc in the tables above ran with them and with the narrower switches.
 
 ### pt_decoder and pt_power
 
