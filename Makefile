@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all netlist test demo blocks signoff crossings crossings-runs stability-seeds crossings-report clean
+.PHONY: all netlist test demo blocks signoff crossings crossings-runs stability-seeds crossings-report slow-read clean
 
 all: netlist
 
@@ -58,6 +58,14 @@ stability-seeds: netlist
 			--out $(CROSSINGS_OUT)/stability_$$corner > $(CROSSINGS_OUT)/stability_$$corner.out 2>&1 || true; \
 	done
 	$(PYTHON) scripts/crossings_report.py --runs $(CROSSINGS_OUT) --out doc/crossings.md
+
+# The read at a 10 MHz clock at ss, outside CI: two mismatch samples, one after the other.
+SLOW_READ_OUT := build/slow_read
+slow-read: netlist
+	mkdir -p $(SLOW_READ_OUT)
+	git describe --always --dirty > $(SLOW_READ_OUT)/commit
+	$(SIGNOFF) sim signoff/pipit_tag.toml slow_read --corner ss --samples 2 -j 1 \
+		--out $(SLOW_READ_OUT)/ss
 
 # rewrite the document from the runs already made
 crossings-report:

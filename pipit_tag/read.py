@@ -9,7 +9,6 @@ COLUMNS = 16
 PERIOD = 2.5e-9
 FIRST_EDGE = 170e-9
 CYCLES_PER_WORD = 8
-ADDRESS_LEAD = PERIOD / 2
 STEP = 2
 # The sense amplifier's own offset at the bitlines: the pooled RMS of sense_sigma_mv from the
 # offset bench, two samples at each of the five corners (signoff sim, schematic). It includes
@@ -45,9 +44,9 @@ WINDOWS = {
 }
 
 
-def edge(word, number):
+def edge(word, number, period=PERIOD):
     """Time of rising edge E<number> of a word's read."""
-    return FIRST_EDGE + (word * CYCLES_PER_WORD + number) * PERIOD
+    return FIRST_EDGE + (word * CYCLES_PER_WORD + number) * period
 
 
 def corner_window(corner):
@@ -57,13 +56,13 @@ def corner_window(corner):
     return WINDOWS[corner]
 
 
-def address_change(word):
-    return edge(word, 0) - ADDRESS_LEAD
+def address_change(word, period=PERIOD):
+    return edge(word, 0, period) - period / 2
 
 
-def output_time(word):
+def output_time(word, period=PERIOD):
     """When a word's code and mask are sampled: late in the cycle after E7, before the next read can move them."""
-    return edge(word, 7) + 0.95 * PERIOD
+    return edge(word, 7, period) + 0.95 * period
 
 
 @dataclass
@@ -134,15 +133,15 @@ class Counts:
         return self.outputs + self.decisions + self.undecided + self.bias + self.rows
 
 
-def judge(waves, vdd, window, words=WORDS):
+def judge(waves, vdd, window, words=WORDS, period=PERIOD):
     """Error counts of a read, each read judged at its own SAE edge, against the corner's common-mode window."""
     counts = Counts()
     for word in range(words):
         reads = []
         for sense_edge, latch_edge, sign in ((3, 4, 1), (6, 7, -1)):
-            fire = sense_time(waves, word, sense_edge, vdd)
+            fire = sense_time(waves, word, sense_edge, vdd, period)
             modes = []
-            decisions = [level(waves.at(f"v(xdut.sa{column})", edge(word, latch_edge) - 0.1 * PERIOD), vdd) for column in range(COLUMNS)]
+            decisions = [level(waves.at(f"v(xdut.sa{column})", edge(word, latch_edge, period) - 0.1 * period), vdd) for column in range(COLUMNS)]
             reads.append(decisions)
             for column, decision in enumerate(decisions):
                 positive = waves.at(f"v(xdut.xcore.bl{column}p)", fire)
@@ -163,14 +162,14 @@ def judge(waves, vdd, window, words=WORDS):
             counts.bias += fault
             counts.rows += raised
         code, mask = expected_outputs(*reads)
-        settled = output_time(word)
+        settled = output_time(word, period)
         for column in range(COLUMNS):
             # An output next to an undecided read, or itself between the rails, is never right.
             for name, expected in ((f"v(q{column})", code[column]), (f"v(m{column})", mask[column])):
                 found = level(waves.at(name, settled), vdd)
                 counts.outputs += found is None or expected is None or found != expected
         counts.stable += sum(value == 1 for value in mask)
-        counts.access.append(access_time(waves, word, vdd))
+        counts.access.append(access_time(waves, word, vdd, period))
     return counts
 
 
@@ -193,10 +192,10 @@ def figures(counts, window):
     }
 
 
-def sense_time(waves, word, sense_edge, vdd):
+def sense_time(waves, word, sense_edge, vdd, period=PERIOD):
     """When SAE rises through half the supply in the cycle that starts at a word's sense edge."""
-    start = edge(word, sense_edge)
-    crossing = first_rise(waves, "v(xdut.sae)", vdd / 2, start, start + PERIOD)
+    start = edge(word, sense_edge, period)
+    crossing = first_rise(waves, "v(xdut.sae)", vdd / 2, start, start + period)
     if crossing is None:
         raise ValueError(f"SAE does not rise through {vdd / 2:.3f} V within a period of E{sense_edge} of word {word}")
     return crossing
@@ -254,10 +253,10 @@ def last_crossing(time, values, threshold, start, stop):
     return float(times[index] + share * (times[index + 1] - times[index]))
 
 
-def access_time(waves, word, vdd):
+def access_time(waves, word, vdd, period=PERIOD):
     """From the address change to the later of DONE rising and the last code or mask output settling."""
-    start, stop = edge(word, 4), edge(word, 8)
-    done = last_crossing(waves.time, waves.signals["v(done)"], vdd / 2, edge(word, 7), stop)
+    start, stop = edge(word, 4, period), edge(word, 8, period)
+    done = last_crossing(waves.time, waves.signals["v(done)"], vdd / 2, edge(word, 7, period), stop)
     if done is None:
         raise ValueError(f"DONE never rose after word {word}")
     latest = done
@@ -265,7 +264,7 @@ def access_time(waves, word, vdd):
         crossing = last_crossing(waves.time, waves.signals[name], vdd / 2, start, stop)
         if crossing is not None:
             latest = max(latest, crossing)
-    return latest - address_change(word)
+    return latest - address_change(word, period)
 
 
 def energy_per_bit(supply_charge, reference_charge, vdd, bits=WORDS * COLUMNS):

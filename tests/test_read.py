@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -14,7 +15,7 @@ WINDOW = read.Window(1.0, 1.75, 1.2, 1.6)
 SAE_DELAY = 0.47e-9
 
 
-def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9, late=None):
+def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9, late=None, period=read.PERIOD):
     """Waveforms of a healthy read: pattern values 0 and 3 are stable, 1 and 2 flip between the reads.
 
     SAE crosses half the supply SAE_DELAY after each sense edge, or after the delay that late gives
@@ -22,11 +23,12 @@ def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9, 
     """
     late = late or {}
     signals = {}
+    time = TIME if period == read.PERIOD else numpy.arange(0, read.edge(16, 2, period), 0.05e-9)
 
     def steps(changes, start=0.0):
-        values = numpy.full(TIME.shape, start)
+        values = numpy.full(time.shape, start)
         for when, level in changes:
-            values[TIME >= when] = level
+            values[time >= when] = level
         return values
 
     decisions = {column: [] for column in range(16)}
@@ -37,9 +39,9 @@ def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9, 
     sae = [(0.0, 0.0)]
     for word in range(16):
         for index, (sense, sign) in enumerate(((3, 1), (6, -1))):
-            fire = read.edge(word, sense)
+            fire = read.edge(word, sense, period)
             crossing = fire + late.get((word, index), SAE_DELAY)
-            sae += [(crossing - 40e-12, 0.0), (crossing + 40e-12, VDD), (fire + 1.5 * read.PERIOD, VDD), (fire + 1.5 * read.PERIOD + 80e-12, 0.0)]
+            sae += [(crossing - 40e-12, 0.0), (crossing + 40e-12, VDD), (fire + 1.5 * period, VDD), (fire + 1.5 * period + 80e-12, 0.0)]
             for column in range(16):
                 value = pattern[word][column]
                 decision = (value >> (1 - index)) & 1 if value in (1, 2) else value >> 1
@@ -48,14 +50,14 @@ def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9, 
                 lines[f"{column}n"].append((fire - 1e-9, 1.4 - (0 if decision else split)))
             rows[f"gp{word}"].append((fire - 2e-9, 0.80 + sign * 0.019))
             rows[f"gn{word}"].append((fire - 2e-9, 0.80 - sign * 0.019))
-        rows[f"gp{word}"].append((read.edge(word, 7) + 0.1e-9, 0.0))
-        rows[f"gn{word}"].append((read.edge(word, 7) + 0.1e-9, 0.0))
+        rows[f"gp{word}"].append((read.edge(word, 7, period) + 0.1e-9, 0.0))
+        rows[f"gn{word}"].append((read.edge(word, 7, period) + 0.1e-9, 0.0))
         for column in range(16):
             value = pattern[word][column]
             plus = (value >> 1) if value in (0, 3) else (0 if value == 1 else 1)
-            outputs[f"q{column}"].append((read.edge(word, 4) + 0.3e-9, VDD * plus))
-            outputs[f"m{column}"].append((read.edge(word, 7) + mask_delay, VDD * int(value in (0, 3))))
-        done += [(read.edge(word, 7) + done_delay, VDD), (read.edge(word, 8) + 0.3e-9, 0.0)]
+            outputs[f"q{column}"].append((read.edge(word, 4, period) + 0.3e-9, VDD * plus))
+            outputs[f"m{column}"].append((read.edge(word, 7, period) + mask_delay, VDD * int(value in (0, 3))))
+        done += [(read.edge(word, 7, period) + done_delay, VDD), (read.edge(word, 8, period) + 0.3e-9, 0.0)]
     for column in range(16):
         signals[f"v(xdut.sa{column})"] = steps(decisions[column])
         for side in "pn":
@@ -66,10 +68,10 @@ def synthetic(pattern=PATTERN, split=0.1, done_delay=0.3e-9, mask_delay=0.3e-9, 
         signals[f"v({name})"] = steps(changes)
     signals["v(done)"] = steps(done)
     times, levels = zip(*sae)
-    signals["v(xdut.sae)"] = numpy.interp(TIME, times, levels)
-    signals["v(xdut.xbias.t6)"] = numpy.full(TIME.shape, 0.819)
-    signals["v(xdut.xbias.t2)"] = numpy.full(TIME.shape, 0.781)
-    return read.Waveforms(TIME, signals)
+    signals["v(xdut.sae)"] = numpy.interp(time, times, levels)
+    signals["v(xdut.xbias.t6)"] = numpy.full(time.shape, 0.819)
+    signals["v(xdut.xbias.t2)"] = numpy.full(time.shape, 0.781)
+    return read.Waveforms(time, signals)
 
 
 def during(start, stop):
@@ -196,12 +198,70 @@ def test_waveform_file(tmp_path):
         read.read_waveforms(headless)
 
 
-def test_deck_timing_matches():
-    # The read deck's clock and address sources must put the edges where the judge looks.
-    from pathlib import Path
-    deck = (Path(__file__).resolve().parent.parent / "benches/read.sp").read_text()
-    assert f"pulse(0 {{vdd}} {read.FIRST_EDGE * 1e9:g}n 80p 80p 1.17n {read.PERIOD * 1e9:g}n)" in deck
-    assert f"pulse(0 {{vdd}} {(read.address_change(1)) * 1e9:g}n" in deck
+SUFFIX = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6"}
+
+
+def seconds(text, period=None):
+    """A number or a {...} expression of a deck, with SPICE suffixes and the period."""
+    text = re.sub(r"(\d+(?:\.\d+)?)([fpnu])\b", lambda match: match[1] + SUFFIX[match[2]], text.strip("{}"))
+    return eval(text, {"__builtins__": {}}, {"period": period})
+
+
+def pulse(body, source, period):
+    """Delay, width and period of a pulse source, with the 80 ps edges each counted half."""
+    line = re.search(rf"^{source} \S+ 0 pulse\(0 {{vdd}} (\S+) 80p 80p (\S+) (\S+)\)$", body, re.M)
+    delay, width, repeat = (seconds(value, period) for value in line.groups())
+    return delay, width + 80e-12, repeat
+
+
+def deck_period(deck):
+    (value,) = re.findall(r"^\.param period=(\S+)$", deck, re.M)
+    return seconds(value)
+
+
+@pytest.mark.parametrize("name, period", [("read", read.PERIOD), ("read_slow", 100e-9)])
+def test_deck_timing_matches(name, period):
+    # Both decks' clock and address sources must put the edges where the judge looks.
+    deck = (ROOT / f"benches/{name}.sp").read_text()
+    body = (ROOT / "benches/read_body.inc").read_text()
+    assert ".include read_body.inc" in deck
+    assert deck_period(deck) == pytest.approx(period)
+    assert pulse(body, "VCLK", period) == pytest.approx((read.FIRST_EDGE, period / 2, period))
+    for bit in range(4):
+        words = 2 ** bit
+        expected = (read.address_change(words, period), words * read.CYCLES_PER_WORD * period, 2 * words * read.CYCLES_PER_WORD * period)
+        assert pulse(body, f"VA{bit}", period) == pytest.approx(expected)
+    (step, stop, ceiling) = re.search(r"^tran (\S+) (\S+) 0 (\S+) uic$", deck, re.M).groups()
+    assert seconds(stop) > read.edge(read.WORDS - 1, read.CYCLES_PER_WORD, period)
+    assert seconds(ceiling) == pytest.approx(period / 10)
+    windows = set(re.findall(r"^meas tran \w+ integ i\(\w+\) from=(\S+) to=(\S+)$", deck, re.M))
+    assert len(windows) == 1
+    (start, end) = windows.pop()
+    assert (seconds(start), seconds(end)) == pytest.approx((read.address_change(0, period), read.edge(read.WORDS - 1, read.CYCLES_PER_WORD, period)))
+
+
+def test_deck_timing_sees_a_wrong_period():
+    body = (ROOT / "benches/read_body.inc").read_text()
+    assert pulse(body, "VA1", 5e-9)[0] != pytest.approx(read.address_change(2))
+    assert seconds("{170n+7.5*period}", 2.5e-9) == pytest.approx(188.75e-9)
+
+
+def test_timing_follows_the_period():
+    assert read.edge(1, 0, 100e-9) == pytest.approx(970e-9)
+    assert read.address_change(1, 100e-9) == pytest.approx(920e-9)
+    assert read.output_time(0, 100e-9) == pytest.approx(965e-9)
+    assert read.edge(1, 0) == pytest.approx(190e-9)
+
+
+def test_a_slower_clock_is_judged_at_its_own_edges():
+    period = 5e-9
+    waves = synthetic(period=period)
+    counts = read.judge(waves, VDD, WINDOW, period=period)
+    assert counts.errors == 0 and counts.excluded == 0
+    lead = read.edge(0, 7, period) - read.address_change(0, period)
+    assert max(counts.access) == pytest.approx(lead + 0.3e-9, abs=0.06e-9)
+    with pytest.raises(ValueError):
+        read.judge(waves, VDD, WINDOW)
 
 
 def test_undecided_read_counts_and_spoils_its_outputs():
@@ -394,3 +454,67 @@ def test_polarity_deck_timing_matches():
     deck = (ROOT / "benches/polarity.sp").read_text()
     assert f"pulse(0 {{vdd}} {read.FIRST_EDGE * 1e9:g}n 80p 80p 1.17n {read.PERIOD * 1e9:g}n)" in deck
     assert f"pulse(0 {{vdd}} {(read.address_change(1)) * 1e9:g}n" in deck
+
+
+def read_post():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("read_post", ROOT / "benches/read_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def one_word(period, first, second, column=5):
+    """One word's two reads: SAE 0.47 ns after E3 and E6, and one SA output that flips after each."""
+    time = numpy.arange(0, read.edge(1, 0, period), 0.01e-9)
+    fires = [read.edge(0, 3, period) + SAE_DELAY, read.edge(0, 6, period) + SAE_DELAY]
+    sae = numpy.zeros(time.shape)
+    for fire in fires:
+        sae = numpy.maximum(sae, numpy.interp(time, [fire - 40e-12, fire + 40e-12, fire + period, fire + period + 80e-12], [0, VDD, VDD, 0]))
+    signals = {f"v(xdut.sa{index})": numpy.zeros(time.shape) for index in range(16)}
+    signals["v(xdut.sa3)"][:] = VDD
+    flip = signals[f"v(xdut.sa{column})"]
+    flip[time >= fires[0] + first] = VDD
+    flip[time >= fires[1] + second] = 0
+    signals["v(xdut.sae)"] = sae
+    return read.Waveforms(time, signals)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-9, 0.8e-9), (0.8e-9, 0.3e-9)])
+def test_slowest_decision_takes_the_later_of_two_flips(first, second):
+    slowest, changes = read_post().slowest_decision(one_word(read.PERIOD, first, second), VDD, read.PERIOD, words=1)
+    assert slowest == pytest.approx(0.8e-9, abs=0.01e-9)
+    assert changes == 2
+
+
+def test_slowest_decision_at_a_slow_clock():
+    slowest, changes = read_post().slowest_decision(one_word(100e-9, 1.6e-9, 0.4e-9), VDD, 100e-9, words=1)
+    assert slowest == pytest.approx(1.6e-9, abs=0.01e-9) and changes == 2
+
+
+def test_a_flip_after_the_latch_edge_is_not_a_decision():
+    late = read.PERIOD + 0.2e-9
+    slowest, changes = read_post().slowest_decision(one_word(read.PERIOD, 0.3e-9, late), VDD, read.PERIOD, words=1)
+    assert changes == 1 and slowest == pytest.approx(0.3e-9, abs=0.01e-9)
+
+
+def test_slowest_decision_needs_a_flip_and_every_column():
+    post = read_post()
+    waves = one_word(read.PERIOD, 0.3e-9, 0.5e-9)
+    waves.signals["v(xdut.sa5)"][:] = 0
+    with pytest.raises(ValueError):
+        post.slowest_decision(waves, VDD, read.PERIOD, words=1)
+    waves = one_word(read.PERIOD, 0.3e-9, 0.5e-9)
+    del waves.signals["v(xdut.sa9)"]
+    with pytest.raises(KeyError):
+        post.slowest_decision(waves, VDD, read.PERIOD, words=1)
+
+
+def test_post_needs_the_period_in_the_log(monkeypatch, tmp_path):
+    from pipit_tag import spice
+    (tmp_path / "run.log").write_text("charge_vdd = -1e-10\ncharge_iref = 1e-12\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(spice.SimulationError):
+        read_post().main()
