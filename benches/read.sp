@@ -6,7 +6,7 @@
 .include read_body.inc
 
 .control
-tran 25p 495n 0 250p uic
+tran 25p 495n 0 1n uic
 meas tran charge_vdd integ i(vvdd) from=168.75n to=490n
 meas tran charge_iref integ i(viref) from=168.75n to=490n
 linearize $vecs

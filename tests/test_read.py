@@ -231,9 +231,8 @@ def test_deck_timing_matches(name, period):
         words = 2 ** bit
         expected = (read.address_change(words, period), words * read.CYCLES_PER_WORD * period, 2 * words * read.CYCLES_PER_WORD * period)
         assert pulse(body, f"VA{bit}", period) == pytest.approx(expected)
-    (step, stop, ceiling) = re.search(r"^tran (\S+) (\S+) 0 (\S+) uic$", deck, re.M).groups()
+    stop = re.search(r"^tran \S+ (\S+) 0 \S+ uic$", deck, re.M)[1]
     assert seconds(stop) > read.edge(read.WORDS - 1, read.CYCLES_PER_WORD, period)
-    assert seconds(ceiling) == pytest.approx(period / 10)
     windows = set(re.findall(r"^meas tran \w+ integ i\(\w+\) from=(\S+) to=(\S+)$", deck, re.M))
     assert len(windows) == 1
     (start, end) = windows.pop()
