@@ -90,7 +90,7 @@ The plan was reviewed twice by reading and hand calculation against the requirem
    * - R12
      - The judge took the split at the clock edge, used a fixed nominal bitline drop from tt, and checked only the mean common mode.
      - Degrades
-     - The judge takes each split and common mode at SAE's own 50 % crossing and holds every column, and each read's mean, to the window that the column bench gives at that corner.
+     - The judge takes each split and common mode at SAE's own 50 % crossing and holds every column, and each read's mean, to the window that the column bench gives at that corner, with the drawn core's bitline wiring. It reads each decision just before the sequencer's latch closes on it.
      - The read judge's unit tests (a late SAE, one column out of the window, a read whose mean leaves it), and read.
    * - R13
      - Without clamps a strong cell's bitlines settle near 0.65 V at ss, under the first cut's amplifier floor.

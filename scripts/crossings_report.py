@@ -304,6 +304,10 @@ The stability bench enrolls a die at typical (step 3), reads it at the corner (s
 
 {stability}
 
+## Read at a 10 MHz clock
+
+The read at a slow clock is run apart, by `make slow-read`, and recorded by hand in "pipit-tag read at a 10 MHz clock" (doc/slow_read.md).
+
 ## Open and failed
 
 {problems}

@@ -26,29 +26,31 @@ The whole macro is hand-written SPICE at transistor level, and the sequencer is 
 
 ## The column
 
-Each column's two bitlines are precharged to VDDV while PREB is low, and the cells stay off because their common source line is footed. When PREB rises the addressed pair pulls its bitlines down for one cycle, and the footer opens again as SAE rises, so the split is frozen while the amplifier decides. A weak cell integrates its current on about 35 fF and never turns the loads on, so its gain at SAE is roughly gm·T/C. A strong cell turns on the diode-connected lvt loads, and their cross-coupled pair (0.7 of the diodes) keeps the differential impedance high while the diodes hold the common mode up. The StrongARM has a 4/0.5 um lvt input pair and runs from a local two-inverter copy of SAE, so its resets release as its tail fires whatever the slope of the shared SAE line. The local clock's reset side and the set-reset latch are twice the minimum, for the 10 to 15 fF of wiring that each of their nets carries in the drawn core.
+Each column's two bitlines are precharged to VDDV while PREB is low, and the cells stay off because their common source line is footed. When PREB rises the addressed pair pulls its bitlines down for one cycle, and the footer opens again as SAE rises, so the split is frozen while the amplifier decides. A weak cell integrates its current on the bitline's 30 fF of wiring and about 35 fF of device capacitance and never turns the loads on, so its gain at SAE is roughly gm·T/C. A strong cell turns on the diode-connected lvt loads, and their cross-coupled pair (0.7 of the diodes) keeps the differential impedance high while the diodes hold the common mode up. The StrongARM has a 4/0.5 um lvt input pair and runs from a local two-inverter copy of SAE, so its resets release as its tail fires whatever the slope of the shared SAE line. The local clock's reset side and the set-reset latch are twice the minimum, for the 6 to 15 fF of wiring that each of their nets carries in the drawn core.
 
-The column bench (benches/column.sp) reads one column with its sixteen cells at 400 MHz, first with -10 mV and then with +10 mV across the driven pair, whose average threshold is shifted from -160 to +160 mV in 40 mV steps (4 sigma of the pair average either way). Its figures, from the CI run of commit 332b92b at each corner on the schematic without mismatch:
+The column bench (benches/column.sp) reads one column with its sixteen cells at 400 MHz, first with -10 mV and then with +10 mV across the driven pair, whose average threshold is shifted from -160 to +160 mV in 40 mV steps (4 sigma of the pair average either way). Each bitline carries 29 fF to ground and 1 fF to PREB, and the source line 23 fF, as in the drawn core. Its figures, from `signoff sim signoff/pipit_tag.toml column` at commit 7bc48d3 (schematic with those loads, no mismatch):
 
 | Corner | Common mode at SAE, every shift | Within 120 mV | Gain at SAE, 80 mV weak | 120 mV weak | Kick at the decision | Slowest decision |
 |---|---|---|---|---|---|---|
-| tt | 0.98 to 1.78 V | 1.03 to 1.73 V | 2.72 | 1.66 | 10.3 mV | 0.54 ns |
-| ss | 0.66 to 1.61 V | 0.72 to 1.57 V | 2.37 | 1.31 | 10.8 mV | 1.34 ns |
-| ff | 1.26 to 1.95 V | 1.31 to 1.88 V | 2.96 | 1.96 | 12.2 mV | 0.39 ns |
-| sf | 0.78 to 1.59 V | 0.84 to 1.54 V | 2.48 | 1.61 | 11.3 mV | 0.72 ns |
-| fs | 1.16 to 1.98 V | 1.21 to 1.93 V | 2.97 | 1.66 | 9.2 mV | 0.42 ns |
+| tt | 1.08 to 1.83 V | 1.18 to 1.80 V | 1.70 | 1.04 | 5.8 mV | 0.54 ns |
+| ss | 0.84 to 1.65 V | 0.98 to 1.62 V | 1.50 | 0.84 | 5.6 mV | 0.99 ns |
+| ff | 1.31 to 2.00 V | 1.39 to 1.96 V | 1.96 | 1.23 | 8.4 mV | 0.41 ns |
+| sf | 0.94 to 1.64 V | 1.05 to 1.60 V | 1.56 | 1.01 | 6.0 mV | 0.67 ns |
+| fs | 1.21 to 2.02 V | 1.30 to 1.99 V | 1.85 | 1.04 | 5.0 mV | 0.44 ns |
 
-The kick is the change of the split, at the moment the latch decides, against a twin column whose amplifier never fires. It is over its 5 mV budget. Halving the input pair cut it by less than a fifth, so most of it is not the input pair's channel charge, and it is largest for strong cells, where the loads conduct (design failures log, "Bitline kick above its budget"). The read judge holds every column's common mode at SAE to the first window and each read's mean to the second.
+PREB's rising edge lifts bitlines that the cells hardly pull above VDDV, which is why the windows reach past the supply. With the 10 fF estimates used before, the gain of a pair 80 mV weak was 2.37 at ss, so the drawn core's bitlines cost about 40 % of it (design failures log, "Column bench loaded with 10 fF").
+
+The kick is the change of the split, at the moment the latch decides, against a twin column whose amplifier never fires. It is over its 5 mV budget after three attempts. Halving the input pair cut it by less than a fifth, and dummies that cancel the input pair's drain coupling only move it, since it changes sign with the pair's shift and with temperature (design failures log, "Bitline kick above its budget"). The read judge holds every column's common mode at SAE to the first window and each read's mean to the second.
 
 ## Layout
 
-The core is drawn by layout/pt_core.tcl from the kit's device generators (`make layout`, which writes build/layout/pt_core.gds). Each cell pair is mirror-symmetric inside a dummy ring, the bitline pairs and the StrongARM's pairs of nets run at mirrored offsets from each column's axis, the input pair is placed ABBA around the tail and the load pairs are common-centroid. signoff/pt_core.toml signs the drawn core off on its own, with DRC, LVS, extraction and the core_read row (the core alone reads four words on its extracted netlist), and it plants one layout fault, a cell whose two gates land on the other row lines, which LVS must catch. The core takes 60,477 um², or 236 um² per bit (pt_core.area_um2, 422.3 by 143.1 um). The sixteen columns set a pitch of 23.46 um, so the cell array above them is mostly row lines and bitlines, and the extracted core carries 5.5 pF of wiring.
+The core is drawn by layout/pt_core.tcl from the kit's device generators (`make layout`, which writes build/layout/pt_core.gds). Each cell pair is mirror-symmetric inside a dummy ring. The column is a stack of seven device rows, each mirror-symmetric about the column's axis, with a metal2 channel between each two. The input pair is interdigitated, the load pairs are common-centroid, and the clocks and supplies have a spine on each side of the axis, so every switching net couples to both members of each pair within 0.05 fF. signoff/pt_core.toml signs the drawn core off on its own, with DRC, LVS, extraction and the core_read row (the core alone reads four words on its extracted netlist), and it plants one layout fault, a cell whose two gates land on the other row lines, which LVS must catch. The core takes 39,645 um², or 155 um² per bit (pt_core.area_um2, 298.1 by 132.9 um, column pitch 16.56 um), and carries 4.48 pF of wiring (pt_core.wiring_fF).
 
-The macro's configuration still simulates the core's schematic, which has no wire loads because LVS compares it with the layout. The drawn core is too large for the read. With it, the read at tt counted 46 and 66 errors and 1.7 pJ a bit (design failures log, "Macro read at tt on the extracted core"), and a denser column is the next step. Until then stable_flips and access, which the specification sets on the extracted array, are judged on the schematic.
+The macro simulates the core from its layout, with the decoder, bias and sequencer from their schematics. Each column's own nets carry 109 fF of wiring, SAE 104 fF and PREB 120 fF, and every column net switches in both reads of a word, so the read draws 1.43 pJ a bit at tt against the schematic's 0.90 and misses the energy row (design failures log, "Read energy on the extracted core").
 
 ![Drawn pt_core](doc/pt_core_layout.png)
 
-*The drawn core, the cell array with its dummy ring above the sixteen columns. Made by `make layout-png` (layout/pt_core_png.py with KLayout's Python module) from build/layout/pt_core.gds of commit 332b92b.*
+*The drawn core, the cell array with its dummy ring above the sixteen columns. Made by `make layout-png` (layout/pt_core_png.py with KLayout's Python module) from build/layout/pt_core.gds of commit b422a1f.*
 
 ## Pins
 
@@ -114,7 +116,7 @@ Time of one run on one thread, as the CI run took it with eight runs at a time o
 | leakage | 1.4 min | 2 min |
 | column | 0.6 min | |
 
-The read misses its 10-minute budget. One run at tt (seed 1, the design of commit 15bceb1 with the trapezoidal rule, signoff's deck run alone under ngspice with `rusage all`, other runs sharing the machine) took 711 s: 36 s to load (26 s of it expanding the kit's subcircuits, whose models are copied into each of about 3,300 devices, hence 2.4 GB), 48 s for the 168 ns wake-up (727 steps, 2,430 iterations) and 627 s for the sixteen words (5,352 steps, 32,568 iterations). Device evaluation took 76 % of the analysis, factoring 13 % and solving 3 %. The same deck with Gear needed 41,216 iterations over 8,070 steps (985 rejected), 18 % more iterations. The sequencer rework's 82 cells in place of 97 took the CI's reads from 17.5 to 22.5 minutes down to the times above. Cutting further needs fewer devices in the sequencer or fewer cycles a word.
+The read misses its 10-minute budget. One run at tt on the schematic core (seed 1, Gear, commit b4c62a4, signoff's deck run under ngspice with `rusage all`, six to seven other runs on the eight cores) took 967 s of CPU. Loading took about 37 s, the 168 ns wake-up 73 s (757 time points, 10 rejected, 2,553 iterations) and the sixteen words about 860 s (6,868 points, 941 rejected, 36,743 iterations). Device evaluation took 77 % of the analysis, factoring 11 % and solving 3 %, and writing the vectors took no measurable time. Every rejected point was rejected for its truncation error, and 25 Newton iterations a point in place of 10 changed nothing. Since commit 37dc4b5 the step ceiling is 1 ns, which takes the wake-up from 745 to 263 accepted points and the run from 39,296 to 38,689 iterations with the same decisions (1,011 and 984 s for samples 1 and 2 on a loaded machine). Device bypass saved about a tenth of the time but moved the energy by 2 % and splits at SAE by up to 5 mV, so it is not used. The core as first drawn, extracted with about 4,300 capacitors, took 1,140 s in the same conditions. Cutting further needs fewer devices in the sequencer or fewer cycles a word.
 
 ## Running it
 

@@ -148,9 +148,7 @@ Both corners enroll the same die at typical, and the enrolled counts agree on al
 
 ## Read at a 10 MHz clock
 
-At 400 MHz the bitlines are still moving when SAE fires. At a slow clock they settle fully, so a cell with both devices strong pulls its pair furthest apart and furthest down, and the StrongARM must still decide before the sequencer samples it. The slow_read bench runs the read bench's own body (benches/read_body.inc, the same stimulus and saved vectors) with a 100 ns clock in place of 2.5 ns, so all sixteen words are read with both steps after the same 168 ns wake-up. Its step ceiling is 10 ns, and its vectors are written at the simulator's own time points, because a 25 ps grid over 13 us would be half a million rows. The judge is the read bench's, with its edges taken from the period that the deck prints, and it also times the slowest change of an SA output after SAE (sa_decide_ns, over the outputs that changed). No row uses the bench, so `signoff run` leaves it out, and `make slow-read` runs it at ss with two mismatch samples, one after the other.
-
-The first run at ss (`make slow-read`, that is `signoff sim signoff/pipit_tag.toml slow_read --corner ss --samples 2 -j 1 --out build/slow_read/ss`, from the tree of commit b4c62a4, schematic of every block) had not finished when it was stopped: sample 2, which signoff started first, had run for 134 minutes of CPU without finishing (the 400 MHz read at tt takes about 16 minutes on the same loaded machine), and sample 1 had not started. So no figure of the slow read exists yet, and slow_clock_read stays open. The next run should be given a whole night, or a deck that reads fewer words at the slow clock.
+The read at a slow clock is run apart, by `make slow-read`, and recorded by hand in "pipit-tag read at a 10 MHz clock" (doc/slow_read.md).
 
 ## Open and failed
 
