@@ -5,23 +5,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pipit_tag import read, spice  # noqa: E402
-
-
-def first_crossing(time, values, threshold, start, stop):
-    """Time of the first crossing of a level, either way, inside a window, or None."""
-    inside = (time >= start) & (time <= stop)
-    times, samples = time[inside], values[inside] - threshold
-    changes = numpy.nonzero(numpy.sign(samples[:-1]) * numpy.sign(samples[1:]) < 0)[0]
-    if not len(changes):
-        return None
-    index = changes[0]
-    share = samples[index] / (samples[index] - samples[index + 1])
-    return float(times[index] + share * (times[index + 1] - times[index]))
 
 
 def slowest_decision(waves, vdd, period, words=read.WORDS):
@@ -38,7 +25,7 @@ def slowest_decision(waves, vdd, period, words=read.WORDS):
                 name = f"v(xdut.sa{column})"
                 if name not in waves.signals:
                     raise KeyError(f"the waveforms hold no {name}")
-                crossing = first_crossing(waves.time, waves.signals[name], vdd / 2, fire, stop)
+                crossing = read.first_crossing(waves.time, waves.signals[name], vdd / 2, fire, stop)
                 if crossing is not None:
                     changes += 1
                     slowest = max(slowest or 0.0, crossing - fire)

@@ -245,16 +245,25 @@ def first_rise(waves, name, threshold, start, stop):
     return float(times[index] + share * (times[index + 1] - times[index]))
 
 
-def last_crossing(time, values, threshold, start, stop):
-    """Time of the last crossing of a level inside a window, or None."""
+def crossings(time, values, threshold, start, stop):
+    """Times at which a level is crossed, either way, inside a window, interpolated between samples."""
     inside = (time >= start) & (time <= stop)
     times, samples = time[inside], values[inside] - threshold
     changes = numpy.nonzero(numpy.sign(samples[:-1]) * numpy.sign(samples[1:]) < 0)[0]
-    if not len(changes):
-        return None
-    index = changes[-1]
-    share = samples[index] / (samples[index] - samples[index + 1])
-    return float(times[index] + share * (times[index + 1] - times[index]))
+    shares = samples[changes] / (samples[changes] - samples[changes + 1])
+    return [float(value) for value in times[changes] + shares * (times[changes + 1] - times[changes])]
+
+
+def first_crossing(time, values, threshold, start, stop):
+    """Time of the first crossing of a level inside a window, or None."""
+    found = crossings(time, values, threshold, start, stop)
+    return found[0] if found else None
+
+
+def last_crossing(time, values, threshold, start, stop):
+    """Time of the last crossing of a level inside a window, or None."""
+    found = crossings(time, values, threshold, start, stop)
+    return found[-1] if found else None
 
 
 def access_time(waves, word, vdd, period=PERIOD):

@@ -535,3 +535,12 @@ def test_post_needs_the_period_in_the_log(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(spice.SimulationError):
         read_post().main()
+
+
+def test_crossings_both_ways_and_none():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = numpy.array([0.0, 1.0, 0.0, 1.0, 1.0])
+    assert read.crossings(time, values, 0.25, 0.0, 4.0) == pytest.approx([0.25, 1.75, 2.25])
+    assert read.first_crossing(time, values, 0.25, 1.0, 4.0) == pytest.approx(1.75)
+    assert read.last_crossing(time, values, 0.25, 0.0, 2.0) == pytest.approx(1.75)
+    assert read.first_crossing(time, values, 2.0, 0.0, 4.0) is None
