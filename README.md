@@ -70,51 +70,51 @@ The macro simulates the core from its layout, with the decoder, bias and sequenc
 
 ## Results
 
-The figures below come from the CI run of commit 332b92b on a clean clone (signoff, two mismatch samples where the row has them). The commits after it put the bias string's tap inverters back at three times minimum and listed the read row as open again. The macro's rows are simulated on the schematic, with junction areas but no wire loads inside pt_core (section "Layout"), and core_read on the extracted core. Every bench integrates with Gear, because the trapezoidal rule rang through the StrongARM's regeneration at the read's step sizes and decided against clear splits at ss, sf and fs (design failures log, "Decisions against the split at the cold and skewed corners").
+The figures below come from the CI run of commit 3852bd0 on a clean clone (signoff, two mismatch samples where the row has them). The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias, power switch and sequencer from their schematics. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong and offset benches simulate the column's schematic with the drawn core's wiring, and core_read runs on the extracted core alone.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| read_tt, wrong bits and rows at tt | 0 | 0 | tt, sample 1 | schematic | met |
-| read, at every corner | 0 | 1 | ss, sample 1 | schematic | missed (pending) |
-| stable_flips, bits stable at tt that change at a corner | 0 | 0 | every corner and sample | schematic | met |
-| stable_fraction at step 2 | at least 0.5 | 0.680 | tt, sample 2 | schematic | met |
-| sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.049 | ff, sample 1 | schematic | met |
-| access, address to code and mask | at most 25 ns | 20.20 ns | ss, sample 1 | schematic | met |
-| energy, both reads of a bit | at most 1 pJ | 0.894 pJ | tt, sample 1 | schematic | met |
-| leakage in power-down, reference connected | at most 100 nA | 11.0 nA | ff, 85 C, 1.98 V | schematic | met |
+| read_tt, wrong bits and rows at tt | 0 | 0 | tt, both samples | extracted core | met |
+| read, at every corner | 0 | 0 | every corner and sample | extracted core | met |
+| stable_flips, bits stable at tt that change at a corner | 0 | 0 | every corner and sample | extracted core | met |
+| stable_fraction at step 2 | at least 0.5 | 0.668 | tt, sample 1 | extracted core | met |
+| sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.082 | ff, sample 1 | column schematic, extracted wiring | met |
+| access, address to code and mask | at most 25 ns | 20.60 ns | ss, sample 1 | extracted core | met |
+| energy, both reads of a bit | at most 1 pJ | 1.447 pJ | tt, sample 1 | extracted core | missed (pending) |
+| leakage in power-down, reference connected | at most 100 nA | 11.3 nA | ff, 85 C, 1.98 V | extracted core | met |
 | id_fail | at most 1e-6 | | | model | not built |
 | flip_agreement | at most 15 % | | | model | not built |
 | seq_bench, seq_reset | 0 | | | logic | not built |
 | flow_violations, flow slack | 0, at least 0 ns | | | logic | not built |
-| core_read, the core alone (pt_core) | 0 | 3 | ss, sample 1 | extracted | missed (pending) |
-| strong_cell (project row) | 0 | 0 | every corner | schematic | met |
-| strong_cell_time (project row) | at most 1.9 ns | 0.92 ns | ss | schematic | met |
-| sa_offset_weak, driven cells 80 mV weak (project row) | at most 0.2 | 0.135 | ss, sample 1 | schematic | met |
-| sa_offset_strong, driven cells 80 mV strong (project row) | at most 0.2 | 0.049 | fs, sample 2 | schematic | met |
-| column_gain, 80 mV weak (project row) | at least 1.4 | 2.37 | ss | schematic | met |
-| column_kick (project row) | at most 5 mV | 12.2 mV | ff | schematic | missed (pending) |
-| column_decisions (project row) | 0 | 0 | every corner | schematic | met |
-| row_polarity, two words of row gates (project row) | 0 | 0 | tt | schematic | met |
-| access_stretch | at most 10 ns | 20.20 ns | ss, sample 1 | schematic | unmet, gates nothing |
-| energy_stretch | at most 0.4 pJ | 0.894 pJ | tt, sample 1 | schematic | unmet, gates nothing |
+| core_read, the core alone (pt_core) | 0 | 0 | every corner and sample | extracted | met |
+| strong_cell (project row) | 0 | 0 | every corner | schematic, drawn wiring | met |
+| strong_cell_time (project row) | at most 1.9 ns | 0.70 ns | ss | schematic, drawn wiring | met |
+| sa_offset_weak, driven cells 80 mV weak (project row) | at most 0.2 | 0.260 | ss, sample 1 | column schematic, extracted wiring | missed (pending) |
+| sa_offset_strong, driven cells 80 mV strong (project row) | at most 0.2 | 0.051 | ff, sample 1 | column schematic, extracted wiring | met |
+| column_gain, 80 mV weak (project row) | at least 1.4 | 1.50 | ss | schematic, drawn wiring | met |
+| column_kick (project row) | at most 5 mV | 8.36 mV | ff | schematic, drawn wiring | missed (pending) |
+| column_decisions (project row) | 0 | 0 | every corner | schematic, drawn wiring | met |
+| row_polarity, two words of row gates (project row) | 0 | 0 | tt | schematic, drawn row loads | met |
+| access_stretch | at most 10 ns | 20.60 ns | ss, sample 1 | extracted core | unmet, gates nothing |
+| energy_stretch | at most 0.4 pJ | 1.447 pJ | tt, sample 1 | extracted core | unmet, gates nothing |
 
-The read counts no decision, output or common-mode error at any corner (errors a sample: tt 0 and 0, ss 1 and 0, ff 0 and 0, sf 0 and 0, fs 0 and 0). The one error at ss is a row-gate split 5.2 % off the string's own, against the judge's 5 %, on the minus read of word 11. The read judge excludes decisions within three sigmas of the amplifier's own offset (10.2 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv). The energy is split by block in "Read energy by block" (doc/energy.md). The core bench on the extracted core counts tt 0 and 0, ss 3 and 1, ff 0 and 0, sf 0 and 0, fs 1 and 0 errors at tt, ss, ff, sf and fs, samples 1 and 2, where the slowest decisions at ss settle after the bench samples them. The planted faults (POL stuck through row_polarity, and a cell's gates swapped in the layout through LVS) are both caught.
+The read counts no error of any kind at any corner. The read judge excludes decisions within three sigmas of the amplifier's own offset (10.2 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv) and takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask. The energy is over its limit because every column net switches in both reads, and the drawn column carries 109 fF of switched wiring (design failures log, "Read energy on the extracted core"). The schematic's split by block is in "Read energy by block" (doc/energy.md). sa_offset_weak is over 0.2 at tt (0.220), ss (0.260), sf (0.216) and fs (0.236), since the drawn bitlines cut the weak pairs' gain (design failures log, "Column offset of weak pairs on the drawn core's bitlines"). pt_core signs off on its own (SIGNOFF PASS in that CI run, area 39,645 um²). The planted faults (POL stuck through row_polarity, and a cell's gates swapped in the layout through LVS) are both caught.
 
 The stability row rests on one seed drawing the same cell thresholds at every corner. The record "One seed, one die" in doc/ shows it, and every stability run checks it again. The offset deck, run once under plain ngspice, drew other thresholds than under signoff, whose start-up file sets ngspice's HSPICE compatibility mode. So `make demo` with seed 1 need not read the same die as signoff's sample 1.
 
 The crossings of the ranges (`make crossings`, `make stability-seeds`) are recorded in "pipit-tag at the crossings of its ranges" (doc/crossings.md). Every block holds at every crossing but for the kick, and twenty seeds at ss and at ff flip no bit.
 
-Time of one run on one thread, as the CI run took it with eight runs at a time on eight cores:
+Time of one run on one thread, as the CI run of commit 3852bd0 took it with eight runs at a time on eight cores:
 
 | Bench | Time per run | Budget |
 |---|---|---|
-| read | 16.9 to 19.8 min | 10 min |
-| stability | 7.0 to 9.4 min (two passes) | 4 min |
-| offset | 2.4 to 4.0 min (three searches) | 2 min |
-| core (extracted core, pt_core) | 1.0 to 1.4 min | |
-| polarity | 1.8 min | |
-| leakage | 1.4 min | 2 min |
-| column | 0.6 min | |
+| read | 17 to 18 min | 10 min |
+| stability | 7 to 8 min (two passes) | 4 min |
+| offset | 2 min (three searches) | 2 min |
+| core (extracted core, pt_core) | 1.1 to 1.4 min | |
+| polarity | 1 min | |
+| leakage | under 1 min | 2 min |
+| column | under 1 min | |
 
 The read misses its 10-minute budget. One run at tt on the schematic core (seed 1, Gear, commit b4c62a4, signoff's deck run under ngspice with `rusage all`, six to seven other runs on the eight cores) took 967 s of CPU. Loading took about 37 s, the 168 ns wake-up 73 s (757 time points, 10 rejected, 2,553 iterations) and the sixteen words about 860 s (6,868 points, 941 rejected, 36,743 iterations). Device evaluation took 77 % of the analysis, factoring 11 % and solving 3 %, and writing the vectors took no measurable time. Every rejected point was rejected for its truncation error, and 25 Newton iterations a point in place of 10 changed nothing. Since commit 37dc4b5 the step ceiling is 1 ns, which takes the wake-up from 745 to 263 accepted points and the run from 39,296 to 38,689 iterations with the same decisions (1,011 and 984 s for samples 1 and 2 on a loaded machine). Device bypass saved about a tenth of the time but moved the energy by 2 % and splits at SAE by up to 5 mV, so it is not used. The core as first drawn, extracted with about 4,300 capacitors, took 1,140 s in the same conditions. Cutting further needs fewer devices in the sequencer or fewer cycles a word.
 
@@ -124,11 +124,15 @@ The main job reads all sixteen words of a default die (mismatch seed 1) at the t
 
     make demo
 
+The read at a 10 MHz clock at ss, outside CI (two mismatch samples, several CPU hours each):
+
+    make slow-read
+
 The tests of the project's own measurement code:
 
     make test
 
-which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist and the core's layout from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run on a clean clone (commit 332b92b) took 44 minutes on 8 cores, against an aim of 30 minutes, because the rows need ten whole-macro reads. It signs off eight runs at a time, since a read holds 2.4 GB.
+which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist and the core's layout from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run on a clean clone (commit 3852bd0) took 42 minutes (2,499 s) on 8 cores, against an aim of 30 minutes, because the rows need ten whole-macro reads. It signs off eight runs at a time, since a read holds 2.4 GB.
 
 ## Sign-off
 
@@ -140,9 +144,9 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 
 | Key | Reason |
 |---|---|
-| pipit_tag:spec:read | 1 error at ss, sample 1, in the CI runs of commits 332b92b and 5d2a79c (schematic, Gear): the minus read of word 11 took its row's gate split 5.2 % off the string's own, against the read judge's 5 %, where the CI run before the column and sequencer changes had 4.8 %. No decision, output or common-mode error at any corner; every other read meets the row. The polarity flip at ss leaves the string's taps with little margin; design failures log, section on the tap decode inverters |
-| pipit_tag:spec:column_kick | 9.2 to 12.2 mV over the corners (column bench, schematic, CI run of commit 332b92b) against 5 mV. Two attempts left it over: a tail biased from the replicas, and an input pair of half the width (11.0 to 9.3 mV at tt), so most of it is not the input pair's channel charge. It is largest for strong cells, where the loads conduct; design failures log, section on the bitline kick |
-| pt_core:spec:core_read | 3 and 1 errors at ss and 1 and 0 at fs in the core bench on the extracted core (CI run of commit 332b92b, Gear), none at tt, ff and sf. The errors at ss are decisions on splits of 8 to 27 mV whose SA settles 2.23 to 2.41 ns after SAE, against its sample at 2.18 ns, and one read left between the rails. Three attempts are recorded in the design failures log, section on the StrongARM reset at ss |
+| pipit_tag:spec:column_kick | 4.95 to 8.36 mV over the corners, worst at ff for the strong pairs (column bench, schematic with the drawn core's bitline wiring, CI run of commit 3852bd0) against 5 mV. Three attempts left it over: a tail biased from the replicas, an input pair of half the width, and dummies that cancel the input pair's drain coupling (6.1 mV at best). The kick changes sign with the pair's shift and with temperature, so a fixed cancellation only moves it; design failures log, section on the bitline kick |
+| pipit_tag:spec:energy | 1.430 and 1.447 pJ a bit at tt on the extracted core (CI run of commit 3852bd0) against 1 pJ, where the schematic without wiring draws 0.89 to 0.90. Two drawn cores so far (1.70 and 1.43 pJ). Every column net switches twice a word, so each femtofarad of a column's switched wiring costs about 0.007 pJ a bit, and the redrawn column still carries 109 fF; design failures log, section on the read energy on the extracted core |
+| pipit_tag:spec:sa_offset_weak | 0.17 to 0.26 against 0.2, missed at tt, ss, sf and fs, worst 0.260 at ss (offset bench with each column's wiring summed from the extracted core, CI run of commit 3852bd0, two samples), where 10 fF estimates gave at most 0.135. The drawn core's 26 fF a bitline cuts the gain of a pair 80 mV weak to 1.5 at ss, against an amplifier offset of 12.6 to 14.3 mV at the top of the window. One attempt, not adopted: a third more current per replica gave 0.188 at ss, sample 1; design failures log, section on the column offset of weak pairs |
 | pipit_tag:spec:id_fail | the Python model of the screen is not built yet. It must draw both thresholds of each cell, scale the column offset and noise by the gain at their mean, and carry the strong-pair term of the strong_cell bench |
 | pipit_tag:spec:flip_agreement | the flip bench and the model it compares are not built yet |
 | pipit_tag:spec:seq_bench | the self-checking sequencer bench around the model is not built yet |
@@ -150,15 +154,14 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 | pipit_tag:spec:flow_violations | the sequencer has not been taken through the stock OpenROAD flow yet |
 | pipit_tag:spec:flow_slack_slow | the sequencer has not been taken through the stock OpenROAD flow yet |
 | pipit_tag:spec:flow_slack_fast | the sequencer has not been taken through the stock OpenROAD flow yet |
-| macro_extracted_core | the macro's rows still simulate pt_core's schematic, which has no wire loads since LVS compares it with the drawn core, so stable_flips and access, which the specification sets on the extracted array, are judged on the schematic. With pt_core from its layout the read at tt (signoff sim, trapezoidal integration) counted 46 and 66 errors (SA outputs late or between the rails when sampled) and 1.69 to 1.71 pJ a bit, against none and 0.99 pJ on the schematic. The drawn core carries 5.5 pF of wiring at a column pitch of 23.5 um; design failures log, section on the macro read on the extracted core |
 | screen_model | the Python model with its pytest tests, fed by block benches at the same corner and a .noise estimate, is not built yet |
 | sequencer_bench | the sequencer's committed bench and reset test are not built yet |
 | sequencer_flow | the short script that runs the stock flow on the sequencer is not written yet |
 | datasheet | the datasheet and its plots are not written yet |
 | fault_logic | the planted logic fault comes with the sequencer's bench |
 | fault_model_circuit | the planted circuit fault that moves a model figure comes with the model |
-| slow_clock_read | one read at 10 MHz at ss, outside CI, has not been run |
-| read_cpu | one read took 711 s alone (trapezoidal rule, before the sequencer rework) and takes 17 to 20 minutes in CI with eight runs at a time, against a budget of 10 minutes a run. Device evaluation of about 3,300 transistors dominates; README, section on results |
+| slow_clock_read | the sixteen-word read at a 10 MHz clock at ss (make slow-read) was stopped unfinished after 134 minutes of CPU on its first sample. Two words run by hand on the extracted core decided every strong pair within 2.3 ns of SAE, but they hold 32 of the 256 cells; "pipit-tag read at a 10 MHz clock" |
+| read_cpu | one read takes 17 to 18 minutes in the CI run of commit 3852bd0 (extracted core, eight runs at a time on eight cores), and 1,011 and 984 s of CPU at tt on the schematic core on a loaded machine (seeds 1 and 2, Gear, signoff's deck run by hand, commit 37dc4b5), against 10 minutes. Device evaluation of about 3,300 transistors takes 77 %. A 1 ns step ceiling (kept) saved 1.5 % of the iterations, itl4=25 changed nothing, and device bypass moved the energy by 2 %; README, section on results |
 
 ## Other tools and packages
 

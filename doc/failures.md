@@ -184,7 +184,7 @@ The column and strong benches loaded each bitline and the source line with 10 fF
 On the schematic, which carries no wiring, the read draws 0.89 pJ a bit at tt. On the drawn core it draws 1.69 to 1.71 pJ a bit as first drawn (5.49 pF of wiring) and 1.43 to 1.44 pJ a bit as redrawn (commit b422a1f, 4.48 pF), both by `signoff sim signoff/pipit_tag.toml read --corner tt` with pt_core from its layout, two samples. Every column net switches rail to rail in both reads of a word, so each femtofarad of a column's switching wiring costs about 0.007 pJ a bit, and the redrawn column still carries 109 fF (SAEB 14.5 fF, CLK 11.2 fF, OUT1, OUT2, X1 and X2 about 8 fF each). PREB and SAE add 120 and 104 fF. To stay under 1 pJ the whole read may add only 0.11 pJ a bit to the schematic's figure, about 17 fF of switched wiring a column, which no drawn column of this size reaches. The energy row is missed on the extracted core until the column's switched capacitance comes down, for example with a smaller StrongARM and latch or a local clock shared by two columns.
 
 ## Column offset of weak pairs on the drawn core's bitlines (open)
-With each column's bitline and source-line wiring summed from the extracted core (offset bench, `signoff sim signoff/pipit_tag.toml offset --corner ss`, commit dbf04d3 with pt_core from its layout, two samples, 26 fF a bitline), ratio_weak at ss is 0.242 and 0.260 against 0.2, where the bench's 10 fF estimates had given 0.135. The amplifier's own offset at the top of the window is 12.6 to 14.3 mV at the bitlines, and a pair 80 mV weak now makes only 1.5 times its gate difference at SAE (column bench at ss), so the offset referred to its gates is 17 to 21 mV. The bitline's devices carry about 35 fF of their own (the 2/1 um load diode and the cross pair's gate, the input pair's gate), so the wiring cuts the gain by about 40 %. Raising the gate common mode of the offset deck by 10 and 20 mV in a run by hand (plain ngspice, another mismatch draw) cut the weak pairs' offset at the gate by about 16 % for each 10 mV. A first attempt raised the rows' common mode in the offset deck itself, with 53.3 uA instead of 40 uA through its sixteen replicas, which is what twelve replicas on the string's 40 uA would give (about 8 mV more at ss). Run by hand under ngspice with signoff's start-up file in a copy of sample 1's folder at ss, so that the cells drew the same thresholds (cell sigma 80.88 mV in both runs), it gave:
+With each column's bitline and source-line wiring summed from the extracted core (offset bench, `signoff sim signoff/pipit_tag.toml offset --corner ss`, commit dbf04d3 with pt_core from its layout, two samples, 26 fF a bitline), ratio_weak at ss is 0.242 and 0.260 against 0.2, where the bench's 10 fF estimates had given 0.135. The CI run of commit 3852bd0 puts it at 0.17 to 0.26 over the corners, over 0.2 at tt, ss, sf and fs. The amplifier's own offset at the top of the window is 12.6 to 14.3 mV at the bitlines, and a pair 80 mV weak now makes only 1.5 times its gate difference at SAE (column bench at ss), so the offset referred to its gates is 17 to 21 mV. The bitline's devices carry about 35 fF of their own (the 2/1 um load diode and the cross pair's gate, the input pair's gate), so the wiring cuts the gain by about 40 %. Raising the gate common mode of the offset deck by 10 and 20 mV in a run by hand (plain ngspice, another mismatch draw) cut the weak pairs' offset at the gate by about 16 % for each 10 mV. A first attempt raised the rows' common mode in the offset deck itself, with 53.3 uA instead of 40 uA through its sixteen replicas, which is what twelve replicas on the string's 40 uA would give (about 8 mV more at ss). Run by hand under ngspice with signoff's start-up file in a copy of sample 1's folder at ss, so that the cells drew the same thresholds (cell sigma 80.88 mV in both runs), it gave:
 
 | Offset deck at ss, sample 1 | ratio | ratio_weak | Weak pairs' offset at the gate | ratio_strong |
 |---|---|---|---|---|
