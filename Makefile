@@ -85,6 +85,7 @@ layout: build/layout/pt_core.gds
 
 build/layout/pt_core.gds: layout/pt_core.tcl
 	mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pt_core.tcl > build/layout/magic.log 2>&1 </dev/null
 	test -s $@
 

@@ -51,7 +51,7 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - At a slow clock and ss, a cell with both devices strong pulls both bitlines under the StrongARM's input threshold and the latch keeps its old value.
      - Degrades
      - lvt follower clamps hold the bitlines, and equal inverters buffer the StrongARM from the latch (see S3).
-     - strong_cell and strong_cell_time at every corner. The 10 MHz read at ss has not been run.
+     - strong_cell and strong_cell_time at every corner, and two words read at 10 MHz at ss on the extracted core ("pipit-tag read at a 10 MHz clock"). The sixteen-word slow read (make slow-read) has not finished yet.
    * - R9
      - Seven cycles at 400 MHz are 17.5 ns against the 10 ns stretch, and the energy budget adds to 0.64 pJ against 0.4 pJ.
      - Minor

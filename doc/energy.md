@@ -1,6 +1,6 @@
 # Read energy by block
 
-The energy row of the specification is the charge that a read takes from VDD and through the IREF pin, times VDD, per bit. The read bench integrates both over one pass, from the first address change (168.75 ns) to the clock edge after the last word (490 ns), which covers both reads of all sixteen words, and divides by 256 bits. The specification allows 1 pJ a bit at tt, and we aim for 0.9 pJ.
+The energy row of the specification is the charge that a read takes from VDD and through the IREF pin, times VDD, per bit. The figures here are the schematic's, without wiring. On the drawn core the read draws 1.430 and 1.447 pJ a bit at tt (CI run of commit 3852bd0), over the limit, because every column net switches in both reads (design failures log, "Read energy on the extracted core"). The read bench integrates both over one pass, from the first address change (168.75 ns) to the clock edge after the last word (490 ns), which covers both reads of all sixteen words, and divides by 256 bits. The specification allows 1 pJ a bit at tt, and we aim for 0.9 pJ.
 
 ## How the split is measured
 
