@@ -45,6 +45,12 @@ WINDOWS = {
 }
 
 
+# The two reads of a word: the edge that fires SAE, the edge whose latch takes the decision, and the
+# sign of dVR. The code latches close as the - read's precharge ends (E5), and the mask latches stay
+# open while DONE is high, until the next word's first edge (E8).
+READS = ((3, 5, 1), (6, 8, -1))
+
+
 def edge(word, number, period=PERIOD):
     """Time of rising edge E<number> of a word's read."""
     return FIRST_EDGE + (word * CYCLES_PER_WORD + number) * period
@@ -139,10 +145,8 @@ def judge(waves, vdd, window, words=WORDS, period=PERIOD):
     counts = Counts()
     for word in range(words):
         reads = []
-        # Each decision is read just before the edge that closes the latch taking it: the code latches
-        # close as the - read's precharge ends (E5), and the mask latches stay open while DONE is high,
-        # until the next word's first edge (E8).
-        for sense_edge, capture_edge, sign in ((3, 5, 1), (6, 8, -1)):
+        # each decision is read just before the edge that closes its latch
+        for sense_edge, capture_edge, sign in READS:
             fire = sense_time(waves, word, sense_edge, vdd, period)
             modes = []
             decisions = [level(waves.at(f"v(xdut.sa{column})", edge(word, capture_edge, period) - 0.1 * period), vdd) for column in range(COLUMNS)]
@@ -223,7 +227,7 @@ def polarity(waves, vdd, words):
     """Row errors over the first words' two reads, and the mean gate split in volts with its sign as read."""
     errors, splits = 0, []
     for word in range(words):
-        for sense_edge, sign in ((3, 1), (6, -1)):
+        for sense_edge, _, sign in READS:
             fire = sense_time(waves, word, sense_edge, vdd)
             fault, raised = row_checks(waves, word, fire, sign)
             errors += fault + raised
