@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all netlist test demo blocks signoff crossings crossings-runs stability-seeds crossings-report slow-read clean
+.PHONY: all netlist venv test demo blocks signoff crossings crossings-runs stability-seeds crossings-report slow-read clean
 
 all: netlist
 
@@ -12,11 +12,21 @@ include rtl/seq.mk
 
 netlist: build/rtl/pt_seq.spice
 
+# pytest and numpy in an environment of the project's own, since a system python3 may refuse pip
+VENV := build/venv
+venv:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-demo: netlist
-	$(PYTHON) -m pipit_tag.run benches/read.sp --corner $(CORNER) --seed 1
+# The signed-off read at one corner, through signoff. SAMPLE picks the sample printed, SEED another draw.
+SAMPLE ?= 1
+SEED ?=
+demo: netlist layout
+	$(PYTHON) -m pipit_tag.demo --corner $(CORNER) --sample $(SAMPLE) $(if $(SEED),--seed $(SEED)) \
+		--signoff $(SIGNOFF) --out build/demo/$(CORNER)
 
 # block benches carry their own .lib call at tt and run from the project's root
 blocks:

@@ -7,7 +7,6 @@ import subprocess
 from pathlib import Path
 
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)")
 _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|error:|simulation\(s\) aborted|Timestep too small|"
@@ -59,13 +58,3 @@ def run(deck_text, folder, name):
         where = problem[0] if problem else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {where}; see {log}")
     return done.stdout
-
-
-OPTIONS = "klu"
-
-
-def header(process="tt", temp=27, vdd=1.8, seed=None):
-    """Model lines for a run outside signoff: the kit's section, with mismatch when there is a seed."""
-    section = process + ("_mm" if seed is not None else "")
-    lines = [f".lib {KIT_LIBRARY} {section}", f".option seed={seed or 1} {OPTIONS}", f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"

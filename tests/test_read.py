@@ -409,16 +409,6 @@ def test_a_read_whose_mean_leaves_the_window(volts, counted):
     assert counts.bias == counted and counts.decisions == 0
 
 
-def test_demo_prints_words_and_counts(monkeypatch, capsys, tmp_path):
-    from pipit_tag import run
-    monkeypatch.setattr(run.spice, "run", lambda text, folder, name: "charge_vdd = -1e-10\n")
-    monkeypatch.setattr(run.read, "read_waveforms", lambda path: synthetic())
-    assert run.main([str(ROOT / "benches/read.sp"), "--corner", "tt", "--folder", str(tmp_path)]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert sum(line.startswith("word ") for line in lines) == 16
-    assert "errors = 0" in lines and f"window_low_v = {read.corner_window('tt').low:.4f}" in lines
-
-
 def test_polarity_of_a_healthy_pair_of_words():
     errors, split = read.polarity(synthetic(), VDD, 2)
     # 2 x 19 mV each way, read with the polarity's own sign

@@ -18,13 +18,6 @@ def test_require_names_the_missing_value():
     assert spice.require({"a": 1.0, "b": 2.0}, ["b", "A"]) == [2.0, 1.0]
 
 
-def test_header_turns_mismatch_on_with_a_seed():
-    assert " ss_mm\n" in spice.header("ss", -40, 1.62, seed=7)
-    assert ".option seed=7" in spice.header("ss", -40, 1.62, seed=7)
-    plain = spice.header("ff", 85, 1.98)
-    assert " ff\n" in plain and "_mm" not in plain and ".temp 85" in plain and "vdd=1.98" in plain
-
-
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nR1 a 0 1k\n.include /nonexistent/file.spice\n.op\n.end\n", tmp_path, "broken")
