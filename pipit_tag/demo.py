@@ -86,7 +86,8 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff")
     arguments = parser.parse_args(argv)
     vdd = corner_supply(arguments.corner)
-    out = Path(arguments.out or ROOT / "build/demo" / arguments.corner)
+    # signoff runs from the project's root, so a relative folder is made absolute here
+    out = Path(arguments.out).resolve() if arguments.out else ROOT / "build/demo" / arguments.corner
     out.parent.mkdir(parents=True, exist_ok=True)
     folder = sample_folder(out, arguments.corner, arguments.sample)
     log = out.parent / f"{out.name}.log"
@@ -94,16 +95,18 @@ def main(argv=None):
 
     print(" ".join(words_given), flush=True)
     print(f"run folder {folder}", flush=True)
-    print(f"signoff's output goes to {log}; the read takes about 15 minutes on two cores", flush=True)
+    print(f"signoff's output goes to {log}; the read takes about 13 minutes on two cores", flush=True)
     started = time.monotonic()
     with open(log, "w") as stream:
         done = subprocess.run(words_given, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     minutes = (time.monotonic() - started) / 60
-    verdict = log.read_text().rstrip().splitlines()[-1:] or ["(signoff printed nothing)"]
-    print(f"the read took {minutes:.1f} minutes; signoff's last line: {verdict[0]}", flush=True)
+    print(f"the read took {minutes:.1f} minutes, and signoff exited {done.returncode}", flush=True)
+    for line in log.read_text().splitlines():
+        if line.startswith("row "):
+            print(f"signoff: {line}")
     # signoff exits non-zero on a missed row too, so the run's own files decide whether there is a read to show
     if not (folder / "read.data").is_file():
-        print(f"signoff exited {done.returncode} and left no waveforms in {folder}; see {log}", file=sys.stderr)
+        print(f"signoff left no waveforms in {folder}; see {log}", file=sys.stderr)
         return 1
     for line in report(folder, vdd):
         print(line)

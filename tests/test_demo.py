@@ -142,13 +142,15 @@ def fake_signoff(tmp_path, body):
 def test_main_prints_the_chosen_sample(tmp_path, capsys):
     out = tmp_path / "run"
     signoff = fake_signoff(tmp_path, f'mkdir -p "{out}/spec/read/tt_sample_2"\ncp {CASE}/* "{out}/spec/read/tt_sample_2"\n'
-                                     'echo "SIGNOFF FAIL"\nexit 1\n')
+                                     'echo "row energy, missed on the schematic: 1.4 pJ (at most 1) at tt sample 2"\n'
+                                     'echo "Not a sign-off."\nexit 1\n')
     assert demo.main(["--sample", "2", "--out", str(out), "--signoff", signoff]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert f"run folder {out}/spec/read/tt_sample_2" in lines
     assert sum(line.startswith("word ") for line in lines) == read.WORDS
     assert expected_word(9) in lines and "errors = 0" in lines
-    assert any(line.endswith("last line: SIGNOFF FAIL") for line in lines)
+    assert "signoff: row energy, missed on the schematic: 1.4 pJ (at most 1) at tt sample 2" in lines
+    assert any(line.endswith("signoff exited 1") for line in lines)
 
 
 def test_main_fails_without_a_read(tmp_path, capsys):
