@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review, S1 to S4 from the second, and R10 to R16 from the review of the first landed circuit, which read its waveforms and swept one cell pair at DC. A run named as later work has not been made yet, and its part is on the pending list.
+The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review, S1 to S4 from the second, R10 to R16 from the review of the first landed circuit, which read its waveforms and swept one cell pair at DC, and R22 and R24 from running the README's two commands on a clean clone. A run named as later work has not been made yet, and its part is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,13 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - Degrades
      - The read's saved vectors are listed once, and the planted sequencer fault reruns a two-word run of the row gates (row_polarity) instead of two whole reads. The read itself still takes more than 10 CPU minutes, and the README records where its time goes.
      - The CI wall time in the README.
+   * - R22
+     - On a new machine the system's python3 refuses pip (PEP 668), so CI stopped at its first step before anything was built.
+     - Degrades
+     - CI makes build/venv with the system's python3, installing python3-venv when that python3 lacks it, installs pytest and numpy there from PyPI, and puts its bin first on PATH, so signoff's post-processing runs in it too. The tests run through the README's own `make test`.
+     - .ci/run on a clean clone of commit @CI@ with /usr/bin first on PATH and an empty HOME.
+   * - R24
+     - `make demo` on a clean clone of commit a468b85 printed errors = 35 (26 decisions against the split, 9 common modes at 0.93 V under the window's floor) where CI read tt without error. It built its own header with KLU alone, so it integrated with the trapezoidal rule, included the core's schematic without wiring, and drew another die.
+     - Degrades
+     - `make demo` runs the read row's bench through `signoff sim` at tt and prints sample 1, so it reads the extracted core with the configuration's options and the die of CI's sample 1. The header builder is gone.
+     - `make demo` on a clean clone of commit 2b384d3, and the main job's tests on a short fixture (tests/cases/demo_read).

@@ -100,7 +100,7 @@ The figures below come from the CI run of commit 3852bd0 on a clean clone (signo
 
 The read counts no error of any kind at any corner. The read judge excludes decisions within three sigmas of the amplifier's own offset (10.2 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv) and takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask. The energy is over its limit because every column net switches in both reads, and the drawn column carries 109 fF of switched wiring (design failures log, "Read energy on the extracted core"). The schematic's split by block is in "Read energy by block" (doc/energy.md). sa_offset_weak is over 0.2 at tt (0.220), ss (0.260), sf (0.216) and fs (0.236), since the drawn bitlines cut the weak pairs' gain (design failures log, "Column offset of weak pairs on the drawn core's bitlines"). pt_core signs off on its own (SIGNOFF PASS in that CI run, area 39,645 um²). The planted faults (POL stuck through row_polarity, and a cell's gates swapped in the layout through LVS) are both caught.
 
-The stability row rests on one seed drawing the same cell thresholds at every corner. The record "One seed, one die" in doc/ shows it, and every stability run checks it again. The offset deck, run once under plain ngspice, drew other thresholds than under signoff, whose start-up file sets ngspice's HSPICE compatibility mode. So `make demo` with seed 1 need not read the same die as signoff's sample 1.
+The stability row rests on one seed drawing the same cell thresholds at every corner. The record "One seed, one die" in doc/ shows it, and every stability run checks it again. The offset deck, run once under plain ngspice, drew other thresholds than under signoff, whose start-up file sets ngspice's HSPICE compatibility mode.
 
 The crossings of the ranges (`make crossings`, `make stability-seeds`) are recorded in "pipit-tag at the crossings of its ranges" (doc/crossings.md). Every block holds at every crossing but for the kick, and twenty seeds at ss and at ff flip no bit.
 
@@ -120,9 +120,31 @@ The read misses its 10-minute budget. One run at tt on the schematic core (seed 
 
 ## Running it
 
-The main job reads all sixteen words of a default die (mismatch seed 1) at the typical corner and prints each word's code and mask:
+The main job reads all sixteen words at the typical corner as CI signs them off, and prints each word's code and mask with the read judge's figures:
 
     make demo
+
+It builds the sequencer netlist and the core's layout, then runs `signoff sim signoff/pipit_tag.toml read --corner tt -j 2` into build/demo/tt. The core is therefore simulated from its extracted layout with the configuration's simulator options, and the die is the one of CI's tt sample 1 (mismatch seed 1). signoff sim runs no single sample (its `--samples` takes 0, or 2 and more), so both samples of the read row run side by side on two cores and the first is printed. The command first prints the signoff command, the run folder and the file that takes signoff's own output. When the read is done it prints how long it took, signoff's verdict on each row of the read, and then the words and the judge's figures, bit 15 first:
+
+    the read took 12.8 minutes, and signoff exited 1
+    signoff: row read_tt, met on the schematic: 0 bits (at most 0) at tt sample 1; 2 values from 0 to 0
+    ...
+    signoff: row energy, missed on the schematic: 1.44722 pJ (at most 1) at tt sample 1; 2 values from 1.43 to 1.4472, 2 outside
+    ...
+    word  0  Q 0110110001110101  M 1011011110101011
+    word  1  Q 1010011110101010  M 1111100011011111
+    ...
+    word 15  Q 1001111111001101  M 1110011110110011
+    errors = 0
+    ...
+    excluded_decisions = 68
+    ...
+    stable_fraction = 0.66797
+    access_ns = 19.5220
+    ...
+    energy_pj_per_bit = 1.44722
+
+A 1 in M marks a stable bit, whose Q bit is the die's value. A 0 marks a bit whose two reads differed. signoff exits non-zero here because the read misses the energy row at tt, so the main job goes on whenever the run left its waveforms, and fails when it left none or when the judge's figures are missing. `make demo CORNER=ss` reads another corner, `SAMPLE=2` prints the second sample and `SEED=7` runs another draw of samples (signoff sim's `--seed`). On a clean clone of commit 2b384d3, with nothing else running on the 8 cores, `make demo` took 12.9 minutes, 12.8 of them in the read, and 25 CPU minutes for the two samples. The example above is that run's output.
 
 The read at a 10 MHz clock at ss, outside CI (two mismatch samples, several CPU hours each):
 
@@ -132,7 +154,9 @@ The tests of the project's own measurement code:
 
     make test
 
-which runs `python3 -m pytest -q tests`. CI (`.ci/run`) builds the sequencer netlist and the core's layout from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run on a clean clone (commit 3852bd0) took 42 minutes (2,499 s) on 8 cores, against an aim of 30 minutes, because the rows need ten whole-macro reads. It signs off eight runs at a time, since a read holds 2.4 GB.
+which runs `$(PYTHON) -m pytest -q tests` (python3 by default). The tests and the read's post-processing need pytest and numpy. `make venv` puts both in build/venv, and `make test PYTHON=build/venv/bin/python` uses it.
+
+CI (`.ci/run`) makes that environment with the system's python3 (installing Debian's python3-venv where it is missing) and puts its bin first on PATH, so that signoff's post-processing runs in it too. It then builds the sequencer netlist and the core's layout from source, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. @CITIME@ It signs off eight runs at a time, since a read holds 2.4 GB.
 
 ## Sign-off
 
@@ -165,4 +189,4 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 
 ## Other tools and packages
 
-ngspice 45, Yosys with read_slang, Magic, Icarus Verilog and the SKY130 kit under $PDK_ROOT are used where they lie on this machine, and the drawn core's figure is made with KLayout's Python module ($PYTHON_EXE). pytest and numpy come from PyPI.
+ngspice 45, Yosys with read_slang, Magic, Icarus Verilog and the SKY130 kit under $PDK_ROOT are used where they lie on this machine, and the drawn core's figure is made with KLayout's Python module ($PYTHON_EXE). pytest and numpy come from PyPI, installed into build/venv.
