@@ -116,9 +116,9 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - On a new machine the system's python3 refuses pip (PEP 668), so CI stopped at its first step before anything was built.
      - Degrades
      - CI makes build/venv with the system's python3, installing python3-venv when that python3 lacks it, installs pytest and numpy there from PyPI, and puts its bin first on PATH, so signoff's post-processing runs in it too. The tests run through the README's own `make test`.
-     - .ci/run on a clean clone of commit @CI@ with /usr/bin first on PATH and an empty HOME.
+     - .ci/run on a clean clone of commit 94bbcc5 with /usr/bin first on PATH and an empty HOME, which exited 0 in 2,260 s.
    * - R24
      - `make demo` on a clean clone of commit a468b85 printed errors = 35 (26 decisions against the split, 9 common modes at 0.93 V under the window's floor) where CI read tt without error. It built its own header with KLU alone, so it integrated with the trapezoidal rule, included the core's schematic without wiring, and drew another die.
      - Degrades
      - `make demo` runs the read row's bench through `signoff sim` at tt and prints sample 1, so it reads the extracted core with the configuration's options and the die of CI's sample 1. The header builder is gone.
-     - `make demo` on a clean clone of commit 2b384d3, and the main job's tests on a short fixture (tests/cases/demo_read).
+     - `make demo` on a clean clone of commit 2b384d3, whose words and figures match the CI run of commit 94bbcc5 at tt, sample 1, and the main job's tests on a short fixture (tests/cases/demo_read).

@@ -70,7 +70,7 @@ The macro simulates the core from its layout, with the decoder, bias and sequenc
 
 ## Results
 
-The figures below come from the CI run of commit 3852bd0 on a clean clone (signoff, two mismatch samples where the row has them). The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias, power switch and sequencer from their schematics. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong and offset benches simulate the column's schematic with the drawn core's wiring, and core_read runs on the extracted core alone.
+The figures below come from the CI run of commit 3852bd0 on a clean clone (signoff, two mismatch samples where the row has them), and the CI run of commit 94bbcc5 gave the same figures. The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias, power switch and sequencer from their schematics. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong and offset benches simulate the column's schematic with the drawn core's wiring, and core_read runs on the extracted core alone.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -156,7 +156,7 @@ The tests of the project's own measurement code:
 
 which runs `$(PYTHON) -m pytest -q tests` (python3 by default). The tests and the read's post-processing need pytest and numpy. `make venv` puts both in build/venv, and `make test PYTHON=build/venv/bin/python` uses it.
 
-CI (`.ci/run`) makes that environment with the system's python3 (installing Debian's python3-venv where it is missing) and puts its bin first on PATH, so that signoff's post-processing runs in it too. It then builds the sequencer netlist and the core's layout from source, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. @CITIME@ It signs off eight runs at a time, since a read holds 2.4 GB.
+CI (`.ci/run`) makes that environment with the system's python3 (installing Debian's python3-venv where it is missing) and puts its bin first on PATH, so that signoff's post-processing runs in it too. It then builds the sequencer netlist and the core's layout from source, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run (commit 94bbcc5) was made on a clean clone with an empty HOME and the system's python3 (3.13, externally managed) first on PATH. It exited 0 in 2,260 s (38 minutes) on 8 cores, against an aim of 30 minutes, because the rows need ten whole-macro reads. pipit_tag ended SIGNOFF OPEN with every failure on the pending list, and pt_core SIGNOFF PASS. It signs off eight runs at a time, since a read holds 2.4 GB.
 
 ## Sign-off
 
