@@ -194,4 +194,4 @@ With each column's bitline and source-line wiring summed from the extracted core
 That is just under the 0.2 in one sample at one corner. The design is not changed yet, because pt_bias would need twelve replicas and the column, strong and offset benches, which copy its replicas, the windows and the strong pairs' floor would all have to be run again at every corner. The other candidates are smaller load devices and lighter array bitlines.
 
 ## Main job read a netlist that nobody signs off
-`make demo` on a clean clone of commit a468b85 ran 13.7 minutes and printed sixteen words with errors = 35 (26 decisions against the bitline split, 9 reads whose common mode sat at 0.93 V under the window's floor of 1.08 V, 28 excluded decisions), while CI read tt without error. The main job built its own deck header with KLU alone, so it integrated with the trapezoidal rule that rings through the StrongARM's regeneration, it included the core's schematic, which lost its wire loads when the core was drawn, and its seed drew another die than signoff's sample 1. The main job now runs the read row's own bench through `signoff sim` at tt and prints sample 1 from that run, and the header builder is gone, so the configuration is the only place that holds the simulator's options and netlists. On a clean clone of commit 2b384d3 it printed errors = 0 with no count of any kind (68 decisions excluded as within three sense sigmas), 171 stable bits, and the same sixteen words and judge's figures as the CI run of commit 94bbcc5 at tt, sample 1 (both read back with the main job's word printer).
+`make demo` on a clean clone of commit a468b85 ran 13.7 minutes and printed sixteen words with errors = 35 (26 decisions against the bitline split, 9 reads whose common mode sat at 0.93 V under the window's floor of 1.08 V, 28 excluded decisions), while CI read tt without error. The main job built its own deck header with KLU alone, so it integrated with the trapezoidal rule that rings through the StrongARM's regeneration, it included the core's schematic, which lost its wire loads when the core was drawn, and its seed drew another die than signoff's sample 1. The main job now runs the read row's own bench through `signoff sim` at tt and prints sample 1 from that run, and the header builder is gone, so the configuration is the only place that holds the simulator's options and netlists. On a clean clone of commit 2b384d3 it printed errors = 0, with every error count at zero (68 decisions excluded as within three sense sigmas), 171 stable bits, and the same sixteen words and judge's figures as the CI run of commit 94bbcc5 at tt, sample 1 (both read back with the main job's word printer).
