@@ -86,7 +86,7 @@ module pt_seq (
     // precharge cycle and M while DONE is high, when the columns hold their decisions and no
     // amplifier fires. Latches that opened in the sense cycles drew their current from VDDV
     // just as the amplifiers decided, and turned some decisions at a high common mode.
-    (* keep *) sky130_fd_sc_hd__nor3b_2 code_gate (.A(polarity), .B(precharge_b), .C_N(row_enable), .Y(code_enable));  // sixteen loads
+    (* keep *) sky130_fd_sc_hd__nor3b_4 code_gate (.A(polarity), .B(precharge_b), .C_N(row_enable), .Y(code_enable));  // sixteen loads, inside the library slew limit at ss
     (* keep *) sky130_fd_sc_hd__buf_2   mask_gate (.A(DONE), .X(mask_enable));  // sixteen loads, DONE kept light
     assign agree = Q ~^ SA;
 

@@ -1,0 +1,166 @@
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "seq_logs"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+seq = load("seq_runner", ROOT / "benches" / "seq.py")
+thresholds = load("seq_thresholds", ROOT / "benches" / "seq" / "thresholds.py")
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# Output of one run
+
+def test_passing_bench():
+    result = seq.parse(case("bench_pass.log"), seq.BENCH)
+    assert result.counts == {"checks": 1234, "failures": 0}
+    assert result.records == []
+
+
+def test_failures_are_counted():
+    result = seq.parse(case("bench_failures.log"), seq.BENCH)
+    assert result.counts == {"checks": 900, "failures": 3}
+    assert len(result.records) == 3 and result.records[2].startswith("FAIL 49.5 ns")
+
+
+def test_unknown_outputs_are_counted():
+    result = seq.parse(case("reset_unknown.log"), seq.RESET)
+    assert result.counts == {"samples": 102, "unknown_outputs": 2}
+    assert seq.parse(case("reset_pass.log"), seq.RESET).counts["unknown_outputs"] == 0
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bench_no_end.log", "no end marker"),
+    ("bench_timeout.log", "unexpected line 2"),
+    ("bench_garbled.log", "unexpected line 2"),
+    ("bench_miscount.log", "2 FAIL lines, but failures = 1"),
+    ("bench_after_end.log", "after the end marker"),
+    ("bench_warning.log", "unexpected line 1"),
+    ("bench_no_checks.log", "nothing was tested"),
+])
+def test_bad_bench_output_fails(name, message):
+    with pytest.raises(seq.BenchError, match=message):
+        seq.parse(case(name), seq.BENCH)
+
+
+@pytest.mark.parametrize("line", ["failures = ", "failures = -1", "failures = 1.5", "failures=0",
+                                  "failures = 01", "failure = 0", "failures = 0 "])
+def test_garbled_count_lines_fail(line):
+    with pytest.raises(seq.BenchError):
+        seq.parse(f"checks = 10\n{line}\nEND seq_bench\n", seq.BENCH)
+
+
+def test_missing_or_repeated_counts_fail():
+    with pytest.raises(seq.BenchError, match="no failures line"):
+        seq.parse("checks = 10\nEND seq_bench\n", seq.BENCH)
+    with pytest.raises(seq.BenchError, match="printed twice"):
+        seq.parse("checks = 10\nfailures = 0\nfailures = 0\nEND seq_bench\n", seq.BENCH)
+
+
+def test_outputs_of_the_other_run_fail():
+    with pytest.raises(seq.BenchError):
+        seq.parse(case("reset_unknown.log"), seq.BENCH)
+    with pytest.raises(seq.BenchError):
+        seq.parse(case("bench_failures.log"), seq.RESET)
+
+
+def test_empty_output_fails():
+    with pytest.raises(seq.BenchError, match="no end marker"):
+        seq.parse("", seq.BENCH)
+
+
+# Figures over the netlist and RTL runs
+
+def bench_result(checks, failures):
+    return seq.Result({"checks": checks, "failures": failures}, ["FAIL"] * failures)
+
+
+def reset_result(unknown):
+    return seq.Result({"samples": 102, "unknown_outputs": unknown}, ["UNKNOWN"] * unknown)
+
+
+def test_figures_add_both_designs_in_either_order():
+    for first, second in ((2, 5), (5, 2)):
+        values = seq.figures([bench_result(100, first), bench_result(90, second)],
+                             [reset_result(second), reset_result(first)])
+        assert values == {"checks": 190, "failures": 7, "unknown_outputs": 7}
+
+
+def test_one_failing_design_is_enough():
+    values = seq.figures([bench_result(100, 0), bench_result(100, 1)], [reset_result(0), reset_result(0)])
+    assert values["failures"] == 1 and values["unknown_outputs"] == 0
+
+
+# Inputs and tools
+
+def test_stale_or_missing_netlist_fails(tmp_path):
+    netlist = tmp_path / "pt_seq.v"
+    source = tmp_path / "pt_seq.sv"
+    source.write_text("module pt_seq; endmodule\n")
+    with pytest.raises(seq.BenchError, match="missing"):
+        seq.check_netlist(netlist, [source])
+    netlist.write_text("module pt_seq; endmodule\n")
+    os.utime(source, (2000, 2000))
+    os.utime(netlist, (1000, 1000))
+    with pytest.raises(seq.BenchError, match="older than"):
+        seq.check_netlist(netlist, [source])
+    os.utime(netlist, (3000, 3000))
+    seq.check_netlist(netlist, [source])
+
+
+def test_failing_tool_fails(tmp_path):
+    log = tmp_path / "step.log"
+    with pytest.raises(seq.BenchError, match="exited with 3"):
+        seq.run_step([sys.executable, "-c", "print('syntax error'); raise SystemExit(3)"], log)
+    assert "syntax error" in log.read_text()
+
+
+def test_missing_simulator_exits_non_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        seq.main()
+    assert stop.value.code not in (0, None)
+    assert "iverilog" in str(stop.value.code)
+
+
+def test_missing_kit_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(seq.BenchError, match="kit model"):
+        seq.kit_models()
+
+
+# Cell pattern
+
+def test_pattern_is_its_generator_output():
+    assert (ROOT / "benches" / "seq" / "thresholds.hex").read_text() == thresholds.text(thresholds.thresholds())
+
+
+def test_pattern_reaches_every_outcome_in_every_column():
+    values = thresholds.thresholds()
+    assert len(values) == 256
+    for step in range(1, 5):
+        split = thresholds.STEP_MV * step
+        for column in range(16):
+            cells = values[column::16]
+            assert any(value > split for value in cells)
+            assert any(value <= -split for value in cells)
+            assert any(-split < value <= split for value in cells)
+    # on each read threshold and just above it, both signs
+    for edge in thresholds.EDGES:
+        assert edge in values and edge + 1 in values
