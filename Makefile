@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all netlist venv test demo blocks signoff crossings crossings-runs stability-seeds crossings-report slow-read clean
+.PHONY: all netlist venv test demo blocks flow signoff crossings crossings-runs stability-seeds crossings-report slow-read clean
 
 all: netlist
 
@@ -12,11 +12,11 @@ include rtl/seq.mk
 
 netlist: build/rtl/pt_seq.spice
 
-# pytest and numpy in an environment of the project's own, since a system python3 may refuse pip
+# pytest, numpy, scipy and matplotlib in an environment of the project's own, since a system python3 may refuse pip
 VENV := build/venv
 venv:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy scipy matplotlib
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,10 @@ blocks:
 	for deck in benches/blocks/*.sp; do \
 		ngspice -b $$deck || exit 1; \
 	done
+
+# The sequencer through the stock OpenROAD flow, outside signoff (writes build/flow)
+flow: netlist
+	$(PYTHON) benches/flow.py
 
 signoff: netlist
 	$(SIGNOFF) run signoff/pipit_tag.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review, S1 to S4 from the second, R10 to R16 from the review of the first landed circuit, which read its waveforms and swept one cell pair at DC, and R22 and R24 from running the README's two commands on a clean clone. A run named as later work has not been made yet, and its part is on the pending list.
+The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review, S1 to S4 from the second, R10 to R16 from the review of the first landed circuit, which read its waveforms and swept one cell pair at DC, R20 and R21 from the review of the drawn core, and R22 and R24 from running the README's two commands on a clean clone. A run named as later work has not been made yet, and its part is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - SAE rose at E2 and E5 but fell only at E3, so from the second word on Q took the previous word's second read, and DONE stayed high across words.
      - Blocks
      - The sequencer lowers SAE at E4 and E7 and DONE at E0.
-     - read (count 1 on all sixteen words, REQ held high). The committed sequencer bench is later work.
+     - read (count 1 on all sixteen words, REQ held high), and seq_bench, the sequencer's self-checking Icarus bench with REQ held high, dropped and reset mid-read.
    * - R2
      - Forty flip-flops clocked every cycle cost about 0.69 pJ a bit in logic alone, 1.0 pJ a bit in all.
      - Blocks
@@ -26,7 +26,7 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - With 2u at a smaller share of the cell sigma, too few bits are stable at step 3 for a 64-bit ID, and the high resistor corner makes it worse.
      - Blocks
      - One string unit is 9.5 mV at tt, so 2u is 0.245 of the 78 mV pair sigma. The benches derive IREF from 1 V over a res_high_po resistor, so the step follows the sheet resistance.
-     - stable_fraction at tt. The model's shortfall term is later work.
+     - stable_fraction at tt, and the model's shortfall term, printed apart by the model bench (model.id_fail_shortfall) and tested against the binomial tail and against a step twice too long (tests/test_model.py).
    * - R4
      - In power-down a stiff source on IREF forward-biased the tap switches into the VDD wells, and the rows floated.
      - Blocks
@@ -71,12 +71,12 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - A cell with both devices over 3.5 sigma strong, read after a row of the opposite value at ss, can return the old value flagged stable.
      - Degrades
      - The clamps of R8, sized for that cell at ss. The model's term for it is later work.
-     - strong_cell: a 3.5 and 2.5 sigma strong pair after a row reading the other value, at every corner.
+     - strong_cell: a 3.5 and 2.5 sigma strong pair after a row reading the other value, at every corner. The model carries every pair at least that strong as failed whenever that bench reads wrong (model.id_fail_strong, zero while it reads right).
    * - S4
      - A weak cell loses gain, so a single offset and noise figure in the model can pass an ID that fails.
      - Degrades
      - The model is to draw both thresholds of each cell and scale offset and noise by the gain at their mean. The offset bench already refers each column's offset through its own cell.
-     - Later work (the model), listed as pending.
+     - The model bench (id_fail at every corner, two samples), which refers each column's offset and the noise through the gain table of the gain bench, and the flip bench, whose cells 80 mV weak and strong check the referral against transistors (flip_agreement). Its unit tests check that the offset at the gate doubles where the gain halves.
    * - R10
      - Resistive loads with follower clamps gave a gain of 5.4 at the nominal cell but 0.45 to 0.66 with the pair's average threshold 150 mV off, and a common mode from 1.08 V to VDDV. Most wrong decisions sat above 1.55 V.
      - Blocks
@@ -112,6 +112,16 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - Degrades
      - The read's saved vectors are listed once, and the planted sequencer fault reruns a two-word run of the row gates (row_polarity) instead of two whole reads. The read itself still takes more than 10 CPU minutes, and the README records where its time goes.
      - The CI wall time in the README.
+   * - R20
+     - The plan's edge table took code and mask in flip-flops at E4 and E7, where the sequencer's latches close at E5 and E8. At ss on the redrawn core, judged a quarter of a nanosecond before E4 and E7, the read counted 398 and 454 errors.
+     - Blocks if followed
+     - The edge table is the sequencer's, with code and mask latches that close at E5 and E8.
+     - read at every corner, and seq_bench, which disturbs SA in every cycle where both latches must be closed and checks the words against the edge table twice a cycle.
+   * - R21
+     - A line from the sequencer that is an AND with one inverted input can map to an lpflow cell, which the stock sky130hd platform refuses, since synthesis took the whole Liberty with no don't-use list.
+     - Blocks
+     - rtl/synth.tcl reads the platform's own DONT_USE_CELLS and stops if a listed cell is in the netlist. The analog drivers stay instantiated kit cells.
+     - The stock flow's run of pt_seq (flow_violations, flow_slack_slow, flow_slack_fast), whose synthesis takes the same RTL with read_slang.
    * - R22
      - On a new machine the system's python3 refuses pip (PEP 668), so CI stopped at its first step before anything was built.
      - Degrades

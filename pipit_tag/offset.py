@@ -148,8 +148,10 @@ def _search(case, vdd):
     return lines
 
 
-def deck(header_path, loads, vdd):
+def deck(header_path, loads, vdd, cases=tuple(SHIFTS)):
     """The bench: sixteen columns, each with its sixteen cells, one row of them driven, a search for every column's flip point in each case."""
+    for case in cases:
+        tag(case)
     lines = ["* pipit-tag column offset", f'.include "{header_path}"', f'.include "{DESIGN / "pt_cell.spice"}"',
              f'.include "{DESIGN / "pt_column.spice"}"', ""]
     lines += ["* supply and gate common mode",
@@ -198,8 +200,9 @@ def deck(header_path, loads, vdd):
     for column in range(COLUMNS):
         for row in range(ROWS):
             control.append(f"let dvt_{column}_{row} = {_device(column, row, 'n')} - {_device(column, row, 'p')}")
-            control.append(f"print dvt_{column}_{row}")
-    for case in SHIFTS:
+            control.append(f"let mean_{column}_{row} = ({_device(column, row, 'n')} + {_device(column, row, 'p')}) / 2")
+            control.append(f"print dvt_{column}_{row} mean_{column}_{row}")
+    for case in cases:
         control += [f"* {case or 'as drawn'}"] + _search(case, vdd)
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"

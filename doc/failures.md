@@ -195,3 +195,28 @@ That is just under the 0.2 in one sample at one corner. The design is not change
 
 ## Main job read a netlist that nobody signs off
 `make demo` on a clean clone of commit a468b85 ran 13.7 minutes and printed sixteen words with errors = 35 (26 decisions against the bitline split, 9 reads whose common mode sat at 0.93 V under the window's floor of 1.08 V, 28 excluded decisions), while CI read tt without error. The main job built its own deck header with KLU alone, so it integrated with the trapezoidal rule that rings through the StrongARM's regeneration, it included the core's schematic, which lost its wire loads when the core was drawn, and its seed drew another die than signoff's sample 1. The main job now runs the read row's own bench through `signoff sim` at tt and prints sample 1 from that run, and the header builder is gone, so the configuration is the only place that holds the simulator's options and netlists. On a clean clone of commit 2b384d3 it printed errors = 0, with every error count at zero (68 decisions excluded as within three sense sigmas), 171 stable bits, and the same sixteen words and judge's figures as the CI run of commit 94bbcc5 at tt, sample 1 (both read back with the main job's word printer).
+
+## ID failure of weak pairs at the skewed and cold corners (open)
+The model's first runs (`signoff sim signoff/pipit_tag.toml model --corner C`, two samples at each corner, columns from their schematic with the drawn core's wiring, before the model was committed) put the chance that a 64-bit ID fails at 1.2e-7 and 7.7e-9 at tt, 4.8e-7 and 2.6e-8 at ff, 8.3e-6 and 3.2e-7 at ss, 4.8e-5 and 1.3e-6 at sf, and 1.1e-4 and 4.9e-6 at fs, against 1e-6. The shortfall of stable bits is under 1e-9 everywhere and the strong bench reads its pair right, so the whole figure is drift. Almost all of it comes from pairs 120 to 200 mV weak (3 to 5 sigma of a pair's mean at sf, sample 1), where the gain at SAE falls from 0.84 to 0.2 and the column's offset and noise at the gate grow by the same factor. The column offsets also move between corners. At tt they reach 11 mV at the gate for a pair of zero shift, and at ss and fs they are about half that and a quarter, so a weak pair's flip point moves by more than the two steps of guard band. The offset of the amplifier at the top of the window, where tt puts the bitlines, is what changes.
+
+Recomputing sample 1 at sf with one input changed at a time (the model alone, same block runs) shows which lever matters:
+
+| Change, sf sample 1 | id_fail |
+|---|---|
+| As drawn | 4.8e-5 |
+| Step unit 10 % longer | 2.1e-5 |
+| No noise | 1.7e-5 |
+| Gain 30 % higher at every shift | 8.1e-6 |
+| Column offsets halved at both corners | 7.9e-7 |
+| Field offsets equal to the typical ones | 1.2e-7 |
+
+Three changes to the StrongARM were then run through the model bench at sf (both samples, a copy of the tree with pt_column changed, not adopted):
+
+| Attempt | id_fail, samples 1 and 2 | Column offset sigma at the gate | Gain of a pair 80 mV weak |
+|---|---|---|---|
+| As drawn | 4.8e-5, 1.3e-6 | 8.6, 6.6 mV | 1.56 |
+| Input pair 4/1 um in place of 4/0.5 um | 9.0e-6, 3.4e-7 | 7.1, 5.4 mV | 1.39 |
+| Latch NMOS 2/0.6 um in place of 2/0.3 um | 3.6e-4, 3.3e-5 | 11.9, 8.8 mV | 1.56 |
+| Input pair 8/0.5 um | 5.8e-5, 1.0e-6 | 8.1, 6.0 mV | 1.38 |
+
+The longer input pair takes a factor of five off but stays over the limit, and both wider or longer pairs load the bitlines, so a weak pair's gain falls under the column_gain line of 1.4. The longer latch NMOS raises the offset. None is adopted. The row stays open until the front end gives weak pairs more gain and the amplifier's offset at the top of the window comes down, which is the column rework of the next energy attempt (lighter bitlines, shorter loads, and a gate common mode a few millivolts higher, see "Column offset of weak pairs on the drawn core's bitlines").
