@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all netlist venv test demo blocks flow signoff crossings crossings-runs stability-seeds crossings-report slow-read clean
+.PHONY: all netlist venv test demo blocks flow datasheet-plots signoff crossings crossings-runs stability-seeds crossings-report slow-read clean
 
 all: netlist
 
@@ -37,6 +37,11 @@ blocks:
 # The sequencer through the stock OpenROAD flow, outside signoff (writes build/flow)
 flow: netlist
 	$(PYTHON) benches/flow.py
+
+# The datasheet's PNGs in doc/ from the last whole signoff run; they are committed
+SPEC_RUN ?= build/signoff/pipit_tag/spec
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --spec $(SPEC_RUN) --out doc
 
 signoff: netlist
 	$(SIGNOFF) run signoff/pipit_tag.toml

@@ -52,7 +52,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     try:
         loads = offset.wire_loads(netlist.read_text()) or [offset.ESTIMATED] * offset.COLUMNS
-        field, (thresholds, shifts) = block_runs("field", header, vdd, netlist, loads, folder)
+        field, (thresholds, _) = block_runs("field", header, vdd, netlist, loads, folder)
         if os.environ["SIGNOFF_CORNER"] == "tt":
             enroll = field
         else:
@@ -70,7 +70,6 @@ def main():
         drifting = model.id_failure(enroll, field, strong_errors, model.EXTRA_DRIFT)
         errors = {step: model.bit_error(enroll, field, step)[0] for step in model.STEPS}
         stable = {step: model.stable_fraction(field, step) for step in model.STEPS}
-        die_stable = model.die_stable_fraction(field, thresholds, shifts, 2)
         _, strong_share = model.strong_term(field.pair_sigma, strong_errors)
     except (ValueError, spice.SimulationError) as error:
         sys.exit(f"model: {error}")
@@ -91,7 +90,6 @@ def main():
     for step in model.STEPS:
         print(f"masked_step{step} = {1 - stable[step]:.5f}")
     print(f"stable_fraction = {stable[2]:.5f}")
-    print(f"stable_fraction_die = {die_stable:.5f}")
     print(f"enrolled_share = {failure.enrolled:.5f}")
     print(f"cell_sigma_mv = {field.pair_sigma * 1000:.3f}")
     print(f"column_sigma_mv = {np.sqrt(np.mean(np.square(field.offsets))) * 1000:.3f}")

@@ -90,6 +90,7 @@ set vecs = ( v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) 
 + v(xdut.xcore.bl8p) v(xdut.xcore.bl8n) v(xdut.xcore.bl9p) v(xdut.xcore.bl9n) v(xdut.xcore.bl10p) v(xdut.xcore.bl10n) v(xdut.xcore.bl11p) v(xdut.xcore.bl11n) v(xdut.xcore.bl12p) v(xdut.xcore.bl12n) v(xdut.xcore.bl13p) v(xdut.xcore.bl13n) v(xdut.xcore.bl14p) v(xdut.xcore.bl14n) v(xdut.xcore.bl15p) v(xdut.xcore.bl15n)
 + v(xdut.gp0) v(xdut.gn0) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2) v(xdut.gn2) v(xdut.gp3) v(xdut.gn3) v(xdut.gp4) v(xdut.gn4) v(xdut.gp5) v(xdut.gn5) v(xdut.gp6) v(xdut.gn6) v(xdut.gp7) v(xdut.gn7)
 + v(xdut.gp8) v(xdut.gn8) v(xdut.gp9) v(xdut.gn9) v(xdut.gp10) v(xdut.gn10) v(xdut.gp11) v(xdut.gn11) v(xdut.gp12) v(xdut.gn12) v(xdut.gp13) v(xdut.gn13) v(xdut.gp14) v(xdut.gn14) v(xdut.gp15) v(xdut.gn15)
++ v(clk) v(xdut.row_en) v(xdut.pol) v(xdut.preb)
 + v(xdut.xbias.t2) v(xdut.xbias.t6) )
 save $vecs i(vvdd) i(viref)
 echo "period_ns = $&period_ns"

@@ -159,20 +159,6 @@ class _Die:
         return float(np.mean([np.sum(self.shift_weights * values) for values in per_column]))
 
 
-def die_stable_fraction(corner, thresholds, shifts, step):
-    """Expected share of a drawn die's own cells whose two reads agree, given each cell's dVT and mean
-    shift by column (rows of the arrays are columns)."""
-    thresholds, shifts = np.asarray(thresholds, dtype=float), np.asarray(shifts, dtype=float)
-    if thresholds.shape != shifts.shape or thresholds.ndim != 2 or thresholds.shape[0] != len(corner.offsets):
-        raise ValueError("every column needs its cells' dVT and mean shift")
-    plus, minus = corner.splits[step]
-    offsets = np.stack([corner.offset_at(shifts[column], column) for column in range(len(corner.offsets))])
-    noise = corner.noise_at(shifts)
-    one_plus, zero_plus = read_one(thresholds + plus - offsets, noise)
-    one_minus, zero_minus = read_one(thresholds + minus - offsets, noise)
-    return float(np.mean(one_plus * one_minus + zero_plus * zero_minus))
-
-
 def _drift_nodes(sigma):
     if sigma <= 0:
         return np.zeros(1), np.ones(1)

@@ -57,16 +57,6 @@ def test_noisy_reads_against_a_dense_grid():
     assert model.stable_fraction(corner(noise=noise), 2) != pytest.approx(model.stable_fraction(corner(), 2), rel=1e-4)
 
 
-def test_a_drawn_die_counts_its_own_cells():
-    quiet = corner(offsets=(0.0, 0.01))
-    thresholds = [[0.05, -0.03, 0.0, -0.1], [0.03, -0.045, 0.02, 0.2]]
-    shifts = np.zeros((2, 4))
-    # column 0 keeps 0.05 and -0.1, outside 38 mV; column 1 flips at -28 and +48 mV, so it keeps -0.045 and 0.2
-    assert model.die_stable_fraction(quiet, thresholds, shifts, 2) == pytest.approx(4 / 8)
-    with pytest.raises(ValueError):
-        model.die_stable_fraction(quiet, thresholds, np.zeros((2, 3)), 2)
-
-
 # flip points: the sign of the split and the gain at the pair's mean
 
 def test_flip_point_of_each_read():
