@@ -220,19 +220,24 @@ module seq_bench;
     // A read with a reset phase is cut there by a reset.
     task automatic read(input logic [3:0] address, input logic [1:0] step, input logic [7:1] request,
                         input logic unknown, input integer reset_phase);
+        integer p;
         A = address;
         STEP = step;
         REQ = 1'b1;
-        for (int p = 1; p <= 8; p++) begin
+        // a while loop, since Icarus 12 has no break
+        p = 1;
+        while (p <= 8) begin
             @(negedge CLK);
             if (p == reset_phase) begin
                 reset_pulse();
-                break;
-            end
-            if (p < 8) begin
-                A = unknown ? 4'bx : $random(seed);
-                STEP = unknown ? 2'bx : $random(seed);
-                REQ = unknown ? 1'bx : request[p];
+                p = 9;
+            end else begin
+                if (p < 8) begin
+                    A = unknown ? 4'bx : $random(seed);
+                    STEP = unknown ? 2'bx : $random(seed);
+                    REQ = unknown ? 1'bx : request[p];
+                end
+                p = p + 1;
             end
         end
     endtask
