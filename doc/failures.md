@@ -25,6 +25,7 @@ ngspice wrote a model warning on stderr in the middle of a printed dVT (-2.3113 
 ## Sequencer netlist and bench
 - read_slang reorders a module's ports, so the SPICE netlister writes the fixed port order itself and checks that it covers the module's ports exactly.
 - Icarus 13's $isunknown returns 1 for a fully known vector wider than 32 bits. The smoke bench tests the reduction XOR of each vector against x instead.
+- The system's Icarus 12, which CI finds first with /usr/bin at the head of PATH, has no break statement, so the sequencer bench did not compile in the CI run of commit d1aadf6, and seq_bench and seq_reset failed there. The bench's read loop is a while loop now.
 
 ## Bench reference current three times too high
 The first whole-macro read ran with IREF at 126 uA, so one string unit was 30 mV and only 21 % of the bits came out stable. The bench made IREF as 1 V over a res_high_po resistor sized for 2 kOhm a square, but the kit's res_high_po is about 320 Ohm a square. The resistor is now a res_high_po_0p69 of 52 um, 25.0 kOhm at tt, and the same read (standalone, tt, seed 1) flags 67.6 % of the bits stable.
@@ -197,9 +198,9 @@ That is just under the 0.2 in one sample at one corner. The design is not change
 `make demo` on a clean clone of commit a468b85 ran 13.7 minutes and printed sixteen words with errors = 35 (26 decisions against the bitline split, 9 reads whose common mode sat at 0.93 V under the window's floor of 1.08 V, 28 excluded decisions), while CI read tt without error. The main job built its own deck header with KLU alone, so it integrated with the trapezoidal rule that rings through the StrongARM's regeneration, it included the core's schematic, which lost its wire loads when the core was drawn, and its seed drew another die than signoff's sample 1. The main job now runs the read row's own bench through `signoff sim` at tt and prints sample 1 from that run, and the header builder is gone, so the configuration is the only place that holds the simulator's options and netlists. On a clean clone of commit 2b384d3 it printed errors = 0, with every error count at zero (68 decisions excluded as within three sense sigmas), 171 stable bits, and the same sixteen words and judge's figures as the CI run of commit 94bbcc5 at tt, sample 1 (both read back with the main job's word printer).
 
 ## ID failure of weak pairs at the skewed and cold corners (open)
-The model's first runs (`signoff sim signoff/pipit_tag.toml model --corner C`, two samples at each corner, columns from their schematic with the drawn core's wiring, before the model was committed) put the chance that a 64-bit ID fails at 1.2e-7 and 7.7e-9 at tt, 4.8e-7 and 2.6e-8 at ff, 8.3e-6 and 3.2e-7 at ss, 4.8e-5 and 1.3e-6 at sf, and 1.1e-4 and 4.9e-6 at fs, against 1e-6. The shortfall of stable bits is under 1e-9 everywhere and the strong bench reads its pair right, so the whole figure is drift. Almost all of it comes from pairs 120 to 200 mV weak (3 to 5 sigma of a pair's mean at sf, sample 1), where the gain at SAE falls from 0.84 to 0.2 and the column's offset and noise at the gate grow by the same factor. The column offsets also move between corners. At tt they reach 11 mV at the gate for a pair of zero shift, and at ss and fs they are about half that and a quarter, so a weak pair's flip point moves by more than the two steps of guard band. The offset of the amplifier at the top of the window, where tt puts the bitlines, is what changes.
+The model bench in the CI run of commit d1aadf6 (columns from their schematic with the drawn core's wiring, two samples at each corner) puts the chance that a 64-bit ID fails at 1.8e-7 and 1.1e-8 at tt, 5.3e-7 and 3.0e-8 at ff, 8.7e-6 and 3.2e-7 at ss, 4.8e-5 and 1.3e-6 at sf, and 1.1e-4 and 4.9e-6 at fs, against 1e-6. The shortfall of stable bits is under 1e-9 everywhere and the strong bench reads its pair right, so the whole figure is drift. Almost all of it comes from pairs 120 to 200 mV weak (3 to 5 sigma of a pair's mean at sf, sample 1), where the gain at SAE falls from 0.84 to 0.2 and the column's offset and noise at the gate grow by the same factor. The column offsets also move between corners. At tt they reach 11 mV at the gate for a pair of zero shift, and at ss and fs they are about half that and a quarter, so a weak pair's flip point moves by more than the two steps of guard band. The offset of the amplifier at the top of the window, where tt puts the bitlines, is what changes.
 
-Recomputing sample 1 at sf with one input changed at a time (the model alone, same block runs) shows which lever matters:
+Recomputing sample 1 at sf with one input changed at a time (the model alone on the block runs of `signoff sim signoff/pipit_tag.toml model --corner sf` before commit 1cd3561, with the gain table then ending at 160 mV) shows which lever matters:
 
 | Change, sf sample 1 | id_fail |
 |---|---|
