@@ -2,7 +2,7 @@
 
 pipit-tag is a 256-bit device-ID ROM for SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). Each bit is the sign of the threshold difference between two identical nfet_01v8 devices. Every address is read twice, once with the cells' gate difference pushed by +dVR and once by -dVR. A bit whose two reads agree is stable and returns its value, and a bit whose reads differ is masked. So each of the sixteen addresses returns a 16-bit code word and a 16-bit mask word, and firmware can tell dies apart at boot without fuses.
 
-The whole macro is hand-written SPICE at transistor level, and the sequencer is SystemVerilog synthesised to sky130_fd_sc_hd and simulated as the kit's own cells.
+The whole macro is hand-written SPICE at transistor level, and the sequencer is SystemVerilog synthesised to sky130_fd_sc_hd and simulated as the kit's own cells. A Python model of the screen (pipit_tag/model.py) gives the chance that an ID fails, and the datasheet (doc/datasheet.md) describes the macro for its users.
 
 ```
  IREF ──► pt_bias ─── VGP, VGN ───► pt_decoder ─── GP0..15, GN0..15 ───► pt_core: 16 x 16 pt_cell
@@ -21,7 +21,7 @@ The whole macro is hand-written SPICE at transistor level, and the sequencer is 
 | pt_decoder | design/pt_decoder.spice | Predecoded 4-to-16 decoder gated by ROW_EN, lvt row switches, row clamps |
 | pt_bias | design/pt_bias.spice | res_high_po string on 16 cell replicas, step and polarity taps, IREF switch and pull-downs for PD |
 | pt_power | design/pt_power.spice | hvt PMOS header from VDD to VDDV, MOS decoupling |
-| pt_seq | rtl/pt_seq.sv | Read sequencer whose control registers are its state, with code and mask in reset latches |
+| pt_seq | rtl/pt_seq.sv, rtl/flow/ | Read sequencer whose control registers are its state, with code and mask in reset latches, and its stock OpenROAD flow |
 | pipit_tag | design/pipit_tag.spice | Top level |
 
 ## The column
@@ -52,6 +52,16 @@ The macro simulates the core from its layout, with the decoder, bias and sequenc
 
 *The drawn core, the cell array with its dummy ring above the sixteen columns. Made by `make layout-png` (layout/pt_core_png.py with KLayout's Python module) from build/layout/pt_core.gds of commit b422a1f.*
 
+## The sequencer
+
+The sequencer's bench (benches/seq.py, signoff bench seq) runs in Icarus on the synthesised netlist with the kit's own cell models, and on the RTL. A behavioural array holds 256 threshold differences (benches/seq/thresholds.hex, written by benches/seq/thresholds.py), and each column decides on a rising SAE from the row, step and polarity that pt_seq gives it. Every output is compared with the edge table twice a cycle, once while SA is inverted in the cycles where both latches must be closed and once after it is restored, so a code or mask latch that opens or closes at another edge fails. It covers every address at every step with REQ held high, X on REQ, A and STEP while a read runs, REQ dropped in each phase, and a reset in each cycle of a read. The reset test runs two copies from power-up, one with known inputs and one with X on the inputs the design must ignore, and counts every output bit that is not 0 or 1. The planted fault mask_xor (M taking Q xor SA) must fail the bench.
+
+Synthesis (rtl/synth.tcl) takes the stock sky130hd platform's own don't-use list from $FLOW_HOME and stops if a listed cell reaches the netlist. benches/flow.py (signoff bench flow, or `make flow`) takes pt_seq through the stock OpenROAD flow on sky130hd at 400 MHz. The flow synthesises rtl/pt_seq.sv with read_slang, keeps the RTL's latch-enable gates and line drivers, and builds its tree on CLK. OpenSTA then reads the routed netlist with the flow's extracted parasitics at ss_n40C_1v60 and at ff_n40C_1v95, each with a 5 % derate. The SDC (rtl/flow/pt_seq.sdc) times the analog lines from the control registers to 0.25 ns before the next edge, lets SA arrive up to 1.9 ns after its sense edge plus SAE's own delay, and takes Q and M one edge after DONE rises.
+
+## The screen model
+
+The model treats a die's cells as a population, with both thresholds of each pair drawn apart, and integrates the two reads of each bit at enrollment (tt, step 3) and in the field (the corner, step 1). Each column's offset at the gate and the noise are referred through the gain at the pair's mean, which a gain bench measures from 160 mV strong to 280 mV weak. The model bench (benches/model.py) makes every input from block runs at the corner and at tt with the same seed, the offset search, the gain, the string's splits, .noise on the settled column and the strong pair, and prints the ID failure with its parts. The flip bench (benches/flip.py) compares the model's flip points with single cells swept in dVT on the bias, decoder and columns at tt, for steps 1 to 4, both reads, three mean shifts and two columns. The planted fault load_diode_narrow, one load diode drawn 1.4 um wide, moves the model's column offsets, which the gain refers wrongly for an offset of the loads, and must fail that comparison. doc/datasheet.md has the equations and the curves.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -70,7 +80,7 @@ The macro simulates the core from its layout, with the decoder, bias and sequenc
 
 ## Results
 
-The figures below come from the CI run of commit 3852bd0 on a clean clone (signoff, two mismatch samples where the row has them), and the CI run of commit 94bbcc5 gave the same figures. The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias, power switch and sequencer from their schematics. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong and offset benches simulate the column's schematic with the drawn core's wiring, and core_read runs on the extracted core alone.
+The figures below come from the CI run of commit 985a07a on a clean clone (signoff, two mismatch samples where the row has them). The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias, power switch and sequencer from their schematics. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong, offset, gain and flip benches simulate the column's schematic with the drawn core's wiring, core_read runs on the extracted core alone, and id_fail is the model's.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -79,13 +89,13 @@ The figures below come from the CI run of commit 3852bd0 on a clean clone (signo
 | stable_flips, bits stable at tt that change at a corner | 0 | 0 | every corner and sample | extracted core | met |
 | stable_fraction at step 2 | at least 0.5 | 0.668 | tt, sample 1 | extracted core | met |
 | sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.082 | ff, sample 1 | column schematic, extracted wiring | met |
-| access, address to code and mask | at most 25 ns | 20.60 ns | ss, sample 1 | extracted core | met |
-| energy, both reads of a bit | at most 1 pJ | 1.447 pJ | tt, sample 1 | extracted core | missed (pending) |
-| leakage in power-down, reference connected | at most 100 nA | 11.3 nA | ff, 85 C, 1.98 V | extracted core | met |
-| id_fail | at most 1e-6 | | | model | not built |
-| flip_agreement | at most 15 % | | | model | not built |
-| seq_bench, seq_reset | 0 | | | logic | not built |
-| flow_violations, flow slack | 0, at least 0 ns | | | logic | not built |
+| access, address to code and mask | at most 25 ns | 20.26 ns | ss, sample 2 | extracted core | met |
+| energy, both reads of a bit | at most 1 pJ | 1.450 pJ | tt, sample 1 | extracted core | missed (pending) |
+| leakage in power-down, reference connected | at most 100 nA | 11.4 nA | ff, 85 C, 1.98 V | extracted core | met |
+| id_fail, a 64-bit ID enrolled at tt | at most 1e-6 | 1.14e-4 | fs, sample 1 | model | missed (pending) |
+| flip_agreement, model against a transistor sweep | at most 15 % | 8.9 % | tt, step 4 | model, column schematic | met |
+| seq_bench, seq_reset | 0 | 0, 0 | Icarus | synthesised netlist and RTL | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.113 ns, 0.057 ns | stock flow, slow and fast Liberty, 5 % derate | routed pt_seq | met |
 | core_read, the core alone (pt_core) | 0 | 0 | every corner and sample | extracted | met |
 | strong_cell (project row) | 0 | 0 | every corner | schematic, drawn wiring | met |
 | strong_cell_time (project row) | at most 1.9 ns | 0.70 ns | ss | schematic, drawn wiring | met |
@@ -95,16 +105,18 @@ The figures below come from the CI run of commit 3852bd0 on a clean clone (signo
 | column_kick (project row) | at most 5 mV | 8.36 mV | ff | schematic, drawn wiring | missed (pending) |
 | column_decisions (project row) | 0 | 0 | every corner | schematic, drawn wiring | met |
 | row_polarity, two words of row gates (project row) | 0 | 0 | tt | schematic, drawn row loads | met |
-| access_stretch | at most 10 ns | 20.60 ns | ss, sample 1 | extracted core | unmet, gates nothing |
-| energy_stretch | at most 0.4 pJ | 1.447 pJ | tt, sample 1 | extracted core | unmet, gates nothing |
+| access_stretch | at most 10 ns | 20.26 ns | ss, sample 2 | extracted core | unmet, gates nothing |
+| energy_stretch | at most 0.4 pJ | 1.450 pJ | tt, sample 1 | extracted core | unmet, gates nothing |
 
-The read counts no error of any kind at any corner. The read judge excludes decisions within three sigmas of the amplifier's own offset (10.2 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv) and takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask. The energy is over its limit because every column net switches in both reads, and the drawn column carries 109 fF of switched wiring (design failures log, "Read energy on the extracted core"). The schematic's split by block is in "Read energy by block" (doc/energy.md). sa_offset_weak is over 0.2 at tt (0.220), ss (0.260), sf (0.216) and fs (0.236), since the drawn bitlines cut the weak pairs' gain (design failures log, "Column offset of weak pairs on the drawn core's bitlines"). pt_core signs off on its own (SIGNOFF PASS in that CI run, area 39,645 um²). The planted faults (POL stuck through row_polarity, and a cell's gates swapped in the layout through LVS) are both caught.
+The model puts the ID failure at 1.8e-7 and 1.1e-8 at tt, 5.3e-7 and 3.0e-8 at ff, 8.7e-6 and 3.2e-7 at ss, 4.8e-5 and 1.3e-6 at sf, and 1.1e-4 and 4.9e-6 at fs (samples 1 and 2). It comes from pairs 3 to 5 sigma weak, whose gain at SAE falls under one, so the column's offset and its drift from tt weigh several times more at their gates (design failures log, "ID failure of weak pairs at the skewed and cold corners"). The shortfall of stable bits is under 1e-9 at every corner. The four planted faults are caught: mask_xor through seq_bench (5,106 failed checks), pol_stuck_plus through row_polarity, load_diode_narrow through flip_agreement (19.5 %), and the swapped cell gates of the layout through LVS.
+
+The read counts no error of any kind at any corner. The sequencer's code latch gate moved from nor3b_2 to nor3b_4, because the stock flow's timing at ss found its edge past the Liberty's slew limit at the sixteen latch enables. The CI run after the change reads a worst access of 20.26 ns, where the one before read 20.60 ns, and 1.450 pJ a bit at tt, where it read 1.447 pJ. The read judge excludes decisions within three sigmas of the amplifier's own offset (10.2 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv) and takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask. The energy is over its limit because every column net switches in both reads, and the drawn column carries 109 fF of switched wiring (design failures log, "Read energy on the extracted core"). The schematic's split by block is in "Read energy by block" (doc/energy.md). sa_offset_weak is over 0.2 at tt (0.220), ss (0.260), sf (0.216) and fs (0.236), since the drawn bitlines cut the weak pairs' gain (design failures log, "Column offset of weak pairs on the drawn core's bitlines"). pt_core signs off on its own (SIGNOFF PASS in that CI run, area 39,645 um²).
 
 The stability row rests on one seed drawing the same cell thresholds at every corner. The record "One seed, one die" in doc/ shows it, and every stability run checks it again. The offset deck, run once under plain ngspice, drew other thresholds than under signoff, whose start-up file sets ngspice's HSPICE compatibility mode.
 
 The crossings of the ranges (`make crossings`, `make stability-seeds`) are recorded in "pipit-tag at the crossings of its ranges" (doc/crossings.md). Every block holds at every crossing but for the kick, and twenty seeds at ss and at ff flip no bit.
 
-Time of one run on one thread, as the CI run of commit 3852bd0 took it with eight runs at a time on eight cores:
+Time of one run on one thread, as the CI run of commit 3852bd0 took it with eight runs at a time on eight cores, and for the model, flip, flow and seq benches as `signoff sim` took them here with two to six runs at a time:
 
 | Bench | Time per run | Budget |
 |---|---|---|
@@ -115,6 +127,11 @@ Time of one run on one thread, as the CI run of commit 3852bd0 took it with eigh
 | polarity | 1 min | |
 | leakage | under 1 min | 2 min |
 | column | under 1 min | |
+| model, tt | 1 to 1.5 min (one corner's block runs) | 3 min |
+| model, other corners | 3 to 4 min (block runs at the corner and at tt) | 3 min |
+| flip | 2.2 min (sweep 1.5 min) | 2 min |
+| flow | 1.3 min | |
+| seq | 3 s | |
 
 The read misses its 10-minute budget. One run at tt on the schematic core (seed 1, Gear, commit b4c62a4, signoff's deck run under ngspice with `rusage all`, six to seven other runs on the eight cores) took 967 s of CPU. Loading took about 37 s, the 168 ns wake-up 73 s (757 time points, 10 rejected, 2,553 iterations) and the sixteen words about 860 s (6,868 points, 941 rejected, 36,743 iterations). Device evaluation took 77 % of the analysis, factoring 11 % and solving 3 %, and writing the vectors took no measurable time. Every rejected point was rejected for its truncation error, and 25 Newton iterations a point in place of 10 changed nothing. Since commit 37dc4b5 the step ceiling is 1 ns, which takes the wake-up from 745 to 263 accepted points and the run from 39,296 to 38,689 iterations with the same decisions (1,011 and 984 s for samples 1 and 2 on a loaded machine). Device bypass saved about a tenth of the time but moved the energy by 2 % and splits at SAE by up to 5 mV, so it is not used. The core as first drawn, extracted with about 4,300 capacitors, took 1,140 s in the same conditions. Cutting further needs fewer devices in the sequencer or fewer cycles a word.
 
@@ -154,9 +171,16 @@ The tests of the project's own measurement code:
 
     make test
 
-which runs `$(PYTHON) -m pytest -q tests` (python3 by default). The tests and the read's post-processing need pytest and numpy. `make venv` puts both in build/venv, and `make test PYTHON=build/venv/bin/python` uses it.
+which runs `$(PYTHON) -m pytest -q tests` (python3 by default). The tests, the model and the read's post-processing need pytest, numpy, scipy and matplotlib. `make venv` puts them in build/venv, and `make test PYTHON=build/venv/bin/python` uses it.
 
-CI (`.ci/run`) makes that environment with the system's python3 (installing Debian's python3-venv where it is missing) and puts its bin first on PATH, so that signoff's post-processing runs in it too. It then builds the sequencer netlist and the core's layout from source, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints the pending list. It passes with an empty HOME and installs what it uses. Its last run (commit 94bbcc5) was made on a clean clone with an empty HOME and the system's python3 (3.13, externally managed) first on PATH. It exited 0 in 2,260 s (38 minutes) on 8 cores, against an aim of 30 minutes, because the rows need ten whole-macro reads. pipit_tag ended SIGNOFF OPEN with every failure on the pending list, and pt_core SIGNOFF PASS. It signs off eight runs at a time, since a read holds 2.4 GB.
+The sequencer through the stock OpenROAD flow, outside signoff (into build/flow), and the datasheet's curves from the last whole signoff run:
+
+    make flow
+    make datasheet-plots PYTHON=build/venv/bin/python
+
+The second reads build/signoff/pipit_tag/spec (SPEC_RUN picks another run) and writes doc/datasheet_*.png, which are committed with their generator, scripts/datasheet_plots.py.
+
+CI (`.ci/run`) makes that environment with the system's python3 (installing Debian's python3-venv where it is missing) and puts its bin first on PATH, so that signoff's post-processing and the model run in it too. It installs make, patch and GNU time from Debian where they are missing, and stops when ngspice, Yosys, Magic, Icarus, OpenROAD, OpenSTA, signoff or the stock flow at $FLOW_HOME is missing, since the builds it needs (Yosys with read_slang, OpenROAD and its flow) are not Debian's. It then builds the sequencer netlist and the core's layout from source, runs `make test`, runs `signoff run` on every configuration in signoff/, draws the datasheet's curves from that run into build/datasheet, and prints the pending list. It passes with an empty HOME. Its last run (commit 985a07a) was made on a clean clone with an empty HOME and the system's python3 (3.13, externally managed) and Icarus 12 first on PATH. It exited 0 in 1,830 s (31 minutes) on 8 cores, against an aim of 30 minutes. pipit_tag ended SIGNOFF OPEN with every failure on the pending list, and pt_core SIGNOFF PASS. It signs off eight runs at a time, since a read holds 2.4 GB.
 
 ## Sign-off
 
@@ -168,25 +192,13 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 
 | Key | Reason |
 |---|---|
+| pipit_tag:spec:id_fail | the model puts a 64-bit ID's failure at up to 1.14e-4 (fs, sample 1) against 1e-6, over it at ss (8.7e-6), sf (4.8e-5) and fs, met at tt and ff (CI run of commit d1aadf6, two samples). Pairs 3 to 5 sigma weak have a gain under one at SAE, so the column's offset and its drift between typical and the corner reach the two steps of guard band. Three attempts on the StrongARM (input pair 4/1 and 8/0.5 um, latch NMOS 2/0.6 um) left sf at 9.0e-6 at best and cut the gain of a weak pair under the column_gain line; design failures log, section on the ID failure of weak pairs |
 | pipit_tag:spec:column_kick | 4.95 to 8.36 mV over the corners, worst at ff for the strong pairs (column bench, schematic with the drawn core's bitline wiring, CI run of commit 3852bd0) against 5 mV. Three attempts left it over: a tail biased from the replicas, an input pair of half the width, and dummies that cancel the input pair's drain coupling (6.1 mV at best). The kick changes sign with the pair's shift and with temperature, so a fixed cancellation only moves it; design failures log, section on the bitline kick |
-| pipit_tag:spec:energy | 1.430 and 1.447 pJ a bit at tt on the extracted core (CI run of commit 3852bd0) against 1 pJ, where the schematic without wiring draws 0.89 to 0.90. Two drawn cores so far (1.70 and 1.43 pJ). Every column net switches twice a word, so each femtofarad of a column's switched wiring costs about 0.007 pJ a bit, and the redrawn column still carries 109 fF; design failures log, section on the read energy on the extracted core |
+| pipit_tag:spec:energy | 1.434 and 1.450 pJ a bit at tt on the extracted core (CI run of commit d1aadf6) against 1 pJ, where the schematic without wiring draws 0.89 to 0.90. Two drawn cores so far (1.70 and 1.43 pJ). Every column net switches twice a word, so each femtofarad of a column's switched wiring costs about 0.007 pJ a bit, and the redrawn column still carries 109 fF; design failures log, section on the read energy on the extracted core |
 | pipit_tag:spec:sa_offset_weak | 0.17 to 0.26 against 0.2, missed at tt, ss, sf and fs, worst 0.260 at ss (offset bench with each column's wiring summed from the extracted core, CI run of commit 3852bd0, two samples), where 10 fF estimates gave at most 0.135. The drawn core's 26 fF a bitline cuts the gain of a pair 80 mV weak to 1.5 at ss, against an amplifier offset of 12.6 to 14.3 mV at the top of the window. One attempt, not adopted: a third more current per replica gave 0.188 at ss, sample 1; design failures log, section on the column offset of weak pairs |
-| pipit_tag:spec:id_fail | the Python model of the screen is not built yet. It must draw both thresholds of each cell, scale the column offset and noise by the gain at their mean, and carry the strong-pair term of the strong_cell bench |
-| pipit_tag:spec:flip_agreement | the flip bench and the model it compares are not built yet |
-| pipit_tag:spec:seq_bench | the self-checking sequencer bench around the model is not built yet |
-| pipit_tag:spec:seq_reset | the sequencer's reset test in Icarus is not built yet |
-| pipit_tag:spec:flow_violations | the sequencer has not been taken through the stock OpenROAD flow yet |
-| pipit_tag:spec:flow_slack_slow | the sequencer has not been taken through the stock OpenROAD flow yet |
-| pipit_tag:spec:flow_slack_fast | the sequencer has not been taken through the stock OpenROAD flow yet |
-| screen_model | the Python model with its pytest tests, fed by block benches at the same corner and a .noise estimate, is not built yet |
-| sequencer_bench | the sequencer's committed bench and reset test are not built yet |
-| sequencer_flow | the short script that runs the stock flow on the sequencer is not written yet |
-| datasheet | the datasheet and its plots are not written yet |
-| fault_logic | the planted logic fault comes with the sequencer's bench |
-| fault_model_circuit | the planted circuit fault that moves a model figure comes with the model |
 | slow_clock_read | the sixteen-word read at a 10 MHz clock at ss (make slow-read) was stopped unfinished after 134 minutes of CPU on its first sample. Two words run by hand on the extracted core decided every strong pair within 2.3 ns of SAE, but they hold 32 of the 256 cells; "pipit-tag read at a 10 MHz clock" |
 | read_cpu | one read takes 17 to 18 minutes in the CI run of commit 3852bd0 (extracted core, eight runs at a time on eight cores), and 1,011 and 984 s of CPU at tt on the schematic core on a loaded machine (seeds 1 and 2, Gear, signoff's deck run by hand, commit 37dc4b5), against 10 minutes. Device evaluation of about 3,300 transistors takes 77 %. A 1 ns step ceiling (kept) saved 1.5 % of the iterations, itl4=25 changed nothing, and device bypass moved the energy by 2 %; README, section on results |
 
 ## Other tools and packages
 
-ngspice 45, Yosys with read_slang, Magic, Icarus Verilog and the SKY130 kit under $PDK_ROOT are used where they lie on this machine, and the drawn core's figure is made with KLayout's Python module ($PYTHON_EXE). pytest and numpy come from PyPI, installed into build/venv.
+ngspice 45, Yosys with read_slang, Magic, Icarus Verilog, the stock OpenROAD flow with OpenROAD and OpenSTA, and the SKY130 kit under $PDK_ROOT are used where they lie on this machine, and the drawn core's figure is made with KLayout's Python module ($PYTHON_EXE). pytest, numpy, scipy and matplotlib come from PyPI, installed into build/venv.
