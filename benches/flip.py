@@ -15,11 +15,7 @@ def model_corner(header, vdd, netlist, folder):
     loads = offset.wire_loads(netlist.read_text())
     if loads is None:
         raise ValueError("the netlist holds no extracted wiring on the core's bitlines, so the core is not drawn")
-    found = spice.values(spice.run(offset.deck(header, loads, vdd, cases=("",)), folder, "model_offset"))
-    gain = blocks.gains(spice.values(spice.run(
-        blocks.top_deck("column gain", [header, blocks.BENCHES / "gain.sp"]), folder, "model_gain")))
-    splits = blocks.splits(spice.values(spice.run(
-        blocks.top_deck("step splits", [header, netlist, blocks.BENCHES / "steps.sp"]), folder, "model_steps")))
+    found, gain, splits = blocks.column_runs("model", folder, header, header, netlist, loads, vdd)
     return model.Corner("flip", None, splits, blocks.column_offsets(found, gain), gain, 0.0)
 
 

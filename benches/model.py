@@ -24,11 +24,7 @@ def block_runs(name, header, vdd, netlist, loads, folder):
     quiet = folder / f"{name}_noise_header.spice"
     quiet.write_text(blocks.without_klu(blocks.nominal_header(header)))
 
-    found = spice.values(spice.run(offset.deck(mismatch, loads, vdd, cases=("",)), folder, f"{name}_offset"))
-    gain = blocks.gains(spice.values(spice.run(
-        blocks.top_deck(f"{name} column gain", [nominal, BENCHES / "gain.sp"]), folder, f"{name}_gain")))
-    splits = blocks.splits(spice.values(spice.run(
-        blocks.top_deck(f"{name} step splits", [mismatch, netlist, BENCHES / "steps.sp"]), folder, f"{name}_steps")))
+    found, gain, splits = blocks.column_runs(name, folder, mismatch, nominal, netlist, loads, vdd)
 
     # one column's wiring, the average of the drawn core's
     wiring = [("wire_positive", f"{np.mean([load.positive for load in loads]) * 1e15:.3f}f"),
@@ -40,9 +36,9 @@ def block_runs(name, header, vdd, netlist, loads, folder):
     (folder / "noise.data").replace(noise_data)
     noise = model.read_noise(*blocks.noise_spectrum(noise_data), blocks.DEVELOP)
 
-    thresholds, _ = blocks.cells(found)
-    corner = model.Corner(name, blocks.pair_sigma(thresholds), splits, blocks.column_offsets(found, gain), gain, noise)
-    return corner, blocks.cells(found)
+    cells = blocks.cells(found)
+    corner = model.Corner(name, blocks.pair_sigma(cells[0]), splits, blocks.column_offsets(found, gain), gain, noise)
+    return corner, cells
 
 
 def main():

@@ -37,6 +37,19 @@ def top_deck(title, includes, params=()):
     return "\n".join(lines + [".end"]) + "\n"
 
 
+def column_runs(name, folder, header, gain_header, netlist, loads, vdd):
+    """The offset search as drawn, the gain table and the string's splits of one corner.
+
+    The gain comes from its own header, because mismatch in its cells would swamp a 10 mV split.
+    """
+    found = spice.values(spice.run(offset.deck(header, loads, vdd, cases=("",)), folder, f"{name}_offset"))
+    gain = gains(spice.values(spice.run(
+        top_deck(f"{name} column gain", [gain_header, BENCHES / "gain.sp"]), folder, f"{name}_gain")))
+    step_splits = splits(spice.values(spice.run(
+        top_deck(f"{name} step splits", [header, netlist, BENCHES / "steps.sp"]), folder, f"{name}_steps")))
+    return found, gain, step_splits
+
+
 def gains(found):
     """The gain bench's table."""
     values = spice.require(found, [f"gain{index}" for index in range(1, len(GAIN_SHIFTS) + 1)])
