@@ -10,7 +10,7 @@ all: netlist
 
 include rtl/seq.mk
 
-netlist: build/rtl/pt_seq.spice
+netlist: build/rtl/pt_seq.spice build/rtl/pt_seq.v
 
 # pytest, numpy, scipy and matplotlib in an environment of the project's own, since a system python3 may refuse pip
 VENV := build/venv

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Write the synthesised pt_seq as a SPICE subcircuit of sky130_fd_sc_hd cells."""
+"""Write pt_seq as a SPICE subcircuit of sky130_fd_sc_hd cells, with each net's wiring where it is given."""
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -134,12 +135,18 @@ def natural_key(text):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
 
 
-def cell_lines(module, names, kit_ports):
+def cell_lines(module, names, kit_ports, directions=None):
+    """Instance lines of the logic cells, and the nodes of outputs left open.
+
+    The pins' directions come from the cells' own modules where the netlist carries them, since
+    an instance lists only the pins it connects."""
     lines = []
+    open_nodes = set()
     for cell_name, cell in sorted(module["cells"].items(), key=lambda item: natural_key(item[0])):
         kind = cell["type"]
         if kind not in kit_ports:
             fail(f"cell {cell_name} has type {kind}, which is not a kit subcircuit")
+
         connections = cell["connections"]
         unknown = set(connections) - set(kit_ports[kind])
         if unknown:
@@ -150,13 +157,71 @@ def cell_lines(module, names, kit_ports):
                 nodes.append(SUPPLY_PINS[pin])
                 continue
             if pin not in connections:
+                # An output left open keeps a node of its own, an input may not float.
+                if (directions or {}).get(kind, {}).get(pin) == "output":
+                    nodes.append(f"{spice_name(cell_name)}_{pin}_open")
+                    open_nodes.add(nodes[-1])
+                    continue
                 fail(f"pin {pin} of {cell_name} ({kind}) is unconnected")
             bits = connections[pin]
             if len(bits) != 1 or not isinstance(bits[0], int):
                 fail(f"pin {pin} of {cell_name} ({kind}) is connected to {bits}")
             nodes.append(names[bits[0]])
         lines.append(wrap(f"X{spice_name(cell_name)} " + " ".join(nodes) + f" {kind}"))
-    return lines
+    if not lines:
+        fail("the module has no logic cells")
+    return lines, open_nodes
+
+
+def net_keys(module, names):
+    """Each net's name as a timer gives it (a port bit as A[2]), to its SPICE node."""
+    keys = {}
+    for netname, info in module["netnames"].items():
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            if isinstance(bit, int) and bit in names:
+                keys[netname if len(bits) == 1 else f"{netname}[{index}]"] = names[bit]
+    return keys
+
+
+def read_wiring(text, keys):
+    """Lines of a net name and its wire capacitance in fF, as SPICE node to fF."""
+    wiring = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            fail(f"wiring line {number} is not a net and a capacitance: {line!r}")
+        name = words[0].replace("\\", "")
+        try:
+            femtofarads = float(words[1])
+        except ValueError:
+            fail(f"wiring line {number}: {words[1]!r} is not a number")
+        if not math.isfinite(femtofarads) or femtofarads < 0:
+            fail(f"wiring line {number}: {words[1]} fF")
+        if name not in keys:
+            fail(f"wiring line {number}: net {name} is not in the netlist")
+        node = keys[name]
+        if node in wiring:
+            fail(f"wiring line {number}: net {name} is given twice")
+        wiring[node] = femtofarads
+    if not wiring:
+        fail("the wiring file lists no nets")
+    return wiring
+
+
+def wiring_lines(body, open_nodes, wiring):
+    """A capacitor to VSS on every net of the cells, which must all be in the wiring."""
+    used = []
+    for line in body:
+        for node in line.replace("\n+", " ").split()[1:-1]:
+            if node not in SUPPLY_PINS.values() and node not in open_nodes and node not in used:
+                used.append(node)
+    missing = [node for node in used if node not in wiring]
+    if missing:
+        fail(f"no wiring for {len(missing)} nets, {', '.join(missing[:5])} among them")
+    return [f"Cwire_{node} {node} VSS {wiring[node]:.4f}f" for node in used]
 
 
 def wrap(line, width=100):
@@ -175,6 +240,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("json", help="Yosys JSON netlist of pt_seq")
     parser.add_argument("spice", help="SPICE file to write")
+    parser.add_argument("--wiring", help="each net's wire capacitance in fF, one net a line")
     parser.add_argument("--kit-spice", default=os.path.join(
         pdk_root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
     args = parser.parse_args()
@@ -182,21 +248,35 @@ def main():
     with open(args.json) as handle:
         design = json.load(handle)
     modules = design.get("modules", {})
-    if list(modules) != ["pt_seq"]:
-        fail(f"expected the module pt_seq alone, found {sorted(modules)}")
+    cells = {name for name, info in modules.items() if info.get("attributes", {}).get("blackbox")}
+    if sorted(set(modules) - cells) != ["pt_seq"]:
+        fail(f"expected the module pt_seq and kit cells, found {sorted(set(modules) - cells)}")
     module = modules["pt_seq"]
+    directions = {name: {pin: port["direction"] for pin, port in modules[name]["ports"].items()}
+                  for name in cells}
 
     kit_ports = read_kit_ports(args.kit_spice)
     names = name_nets(module)
     check_ports(module, names)
     check_drivers(module, names)
-    body = cell_lines(module, names, kit_ports)
+    body, open_nodes = cell_lines(module, names, kit_ports, directions)
 
-    text = ["* pt_seq, synthesised to sky130_fd_sc_hd", "",
-            wrap(".subckt pt_seq " + " ".join(SUBCKT_PORTS)), *body, ".ends pt_seq", ""]
+    title = "* pt_seq in sky130_fd_sc_hd cells, written by scripts/netlist_seq.py"
+    wires = []
+    if args.wiring:
+        try:
+            with open(args.wiring) as handle:
+                wiring = read_wiring(handle.read(), net_keys(module, names))
+        except OSError as error:
+            fail(f"cannot read the wiring: {error}")
+        wires = ["", "* wiring, lumped to VSS", *wiring_lines(body, open_nodes, wiring)]
+        title += f" with the wiring of {os.path.basename(args.wiring)}"
+
+    text = [title, "", wrap(".subckt pt_seq " + " ".join(SUBCKT_PORTS)), *body, *wires, ".ends pt_seq", ""]
     with open(args.spice, "w") as handle:
         handle.write("\n".join(text))
-    print(f"netlist_seq: {len(body)} cells written to {args.spice}")
+    print(f"netlist_seq: {len(body)} cells and {len(wires) - 2 if wires else 0} wiring capacitors "
+          f"written to {args.spice}")
 
 
 if __name__ == "__main__":

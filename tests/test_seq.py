@@ -2,8 +2,10 @@ import copy
 import importlib.util
 import json
 import os
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -226,3 +228,103 @@ def test_an_undriven_input_fails(synthesised):
     del module["cells"]["capture_gate"]
     with pytest.raises(SystemExit, match="undriven"):
         netlist_seq.check_drivers(module, netlist_seq.name_nets(module))
+
+
+# The placed block's netlist and wiring
+
+def small_module():
+    """Two registers behind a clock buffer whose spare output is open, on a two-bit port."""
+    return {
+        "ports": {"CLK": {"direction": "input", "bits": [2]}, "D": {"direction": "input", "bits": [3, 4]}},
+        "netnames": {"CLK": {"bits": [2]}, "D": {"bits": [3, 4]}, "clknet": {"bits": [5]},
+                     "agree[15]": {"bits": [6]}},
+        "cells": {
+            "clkbuf_0": {"type": "sky130_fd_sc_hd__clkbuf_1", "port_directions": {"A": "input", "X": "output"},
+                         "connections": {"A": [2], "X": [5]}},
+            "clkload0": {"type": "sky130_fd_sc_hd__clkbuf_1", "port_directions": {"A": "input"},
+                         "connections": {"A": [5]}},
+            "reg": {"type": "sky130_fd_sc_hd__dfxtp_1",
+                    "port_directions": {"CLK": "input", "D": "input", "Q": "output"},
+                    "connections": {"CLK": [5], "D": [3], "Q": [6]}},
+        },
+    }
+
+
+KIT_PORTS = {"sky130_fd_sc_hd__clkbuf_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+             "sky130_fd_sc_hd__dfxtp_1": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]}
+DIRECTIONS = {"sky130_fd_sc_hd__clkbuf_1": {"A": "input", "X": "output"},
+              "sky130_fd_sc_hd__dfxtp_1": {"CLK": "input", "D": "input", "Q": "output"}}
+
+
+def small_netlist():
+    module = small_module()
+    names = {2: "CLK", 3: "D0", 4: "D1", 5: "clknet", 6: "agree_15_"}
+    return module, names
+
+
+def test_open_output_keeps_a_node_of_its_own():
+    module, names = small_netlist()
+    lines, open_nodes = netlist_seq.cell_lines(module, names, KIT_PORTS, DIRECTIONS)
+    load = [line for line in lines if line.startswith("Xclkload0 ")]
+    assert load == ["Xclkload0 clknet VSS VSS VDD VDDV clkload0_X_open sky130_fd_sc_hd__clkbuf_1"]
+    assert open_nodes == {"clkload0_X_open"}
+
+
+def test_open_input_fails():
+    module, names = small_netlist()
+    del module["cells"]["reg"]["connections"]["D"]
+    with pytest.raises(SystemExit, match="pin D of reg"):
+        netlist_seq.cell_lines(module, names, KIT_PORTS, DIRECTIONS)
+
+
+def test_timer_names_reach_their_nodes():
+    module, names = small_netlist()
+    keys = netlist_seq.net_keys(module, names)
+    assert keys == {"CLK": "CLK", "D[0]": "D0", "D[1]": "D1", "clknet": "clknet", "agree[15]": "agree_15_"}
+
+
+def test_wiring_lands_on_its_own_net_in_femtofarads():
+    module, names = small_netlist()
+    keys = netlist_seq.net_keys(module, names)
+    wiring = netlist_seq.read_wiring("CLK 13.1446\nD[0] 0.5\nD[1] 2.25\nclknet 4.0\nagree\\[15\\] 1.0\n", keys)
+    assert wiring == {"CLK": 13.1446, "D0": 0.5, "D1": 2.25, "clknet": 4.0, "agree_15_": 1.0}
+    lines, open_nodes = netlist_seq.cell_lines(module, names, KIT_PORTS, DIRECTIONS)
+    capacitors = netlist_seq.wiring_lines(lines, open_nodes, wiring)
+    assert "Cwire_CLK CLK VSS 13.1446f" in capacitors
+    assert "Cwire_D0 D0 VSS 0.5000f" in capacitors
+    assert "Cwire_agree_15_ agree_15_ VSS 1.0000f" in capacitors
+    # D1 reaches no cell, and the open output has no wiring to carry
+    assert len(capacitors) == 4 and not any("D1" in line or "_open" in line for line in capacitors)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("CLK 13.1\nCLK 2.0\n", "given twice"),
+    ("CLK 13.1\nSA[3] 2.0\n", "not in the netlist"),
+    ("CLK thirteen\n", "not a number"),
+    ("CLK -1.0\n", "fF"),
+    ("CLK nan\n", "fF"),
+    ("CLK 13.1 fF\n", "not a net and a capacitance"),
+    ("\n\n", "lists no nets"),
+])
+def test_garbled_wiring_fails(text, message):
+    module, names = small_netlist()
+    with pytest.raises(SystemExit, match=message):
+        netlist_seq.read_wiring(text, netlist_seq.net_keys(module, names))
+
+
+def test_a_net_without_wiring_fails():
+    module, names = small_netlist()
+    lines, open_nodes = netlist_seq.cell_lines(module, names, KIT_PORTS, DIRECTIONS)
+    with pytest.raises(SystemExit, match="no wiring for 1 nets, agree_15_"):
+        netlist_seq.wiring_lines(lines, open_nodes, {"CLK": 1.0, "D0": 1.0, "clknet": 1.0})
+
+
+def test_every_kit_cell_of_the_block_is_simulated_from_its_layout():
+    """Each kit cell that the macro's pt_seq instantiates is listed with its extracted layout."""
+    netlist = ROOT / "build" / "rtl" / "pt_seq.spice"
+    assert netlist.is_file(), "build/rtl/pt_seq.spice is missing (make netlist)"
+    used = set(re.findall(r"\bsky130_fd_sc_hd__\w+", netlist.read_text()))
+    assert len(used) > 5
+    configuration = tomllib.loads((ROOT / "signoff" / "pipit_tag.toml").read_text())
+    extracted = {cell["name"] for cell in configuration["cell"] if cell.get("parasitics") == "c"}
+    assert used <= extracted, f"simulated from the kit's plain netlists: {sorted(used - extracted)}"

@@ -241,3 +241,6 @@ The circuit fault first planned for the short column bench wired the cross-coupl
 
 ## StrongARM nets over their wiring budget
 The compact column brings X1, X2, OUT1, OUT2 and TAIL to 3.4 to 4.7 fF of wiring each against the plan's 3 fF, and the nets that switch in every read to 27.5 fF against 25 fF (scripts/column_wiring.py on the extracted core). Each OUT net holds four gates and drains in two device rows, with stubs through a shared channel, and CLK runs between OUT1 and OUT2 so that both see it alike. Moving CLK away unbalanced OUT1 and OUT2 by 0.24 fF, so it was put back. The 2/0.3 um latch NMOS sets the height that X1's spine and TAIL's stubs cross. A cell that mixes the wells of the cross-coupled pair would be the next step. The energy row is met without it.
+
+## Read energy with the sequencer's cells extracted
+The read counted 0.939 pJ a bit at tt (CI run of commit 213fb6d) with pt_seq simulated as its synthesised netlist in the kit's SPICE cells, whose transistors carry no junction areas, and with no wiring between the cells. Simulated as the stock flow's block after global routing (`make netlist`), with every kit cell extracted from the kit's own layout and every net carrying the wiring of its global route, the read takes 1.823 and 1.822 pJ a bit at tt and energy_seq 1.108 pJ where it gave 0.225 (`signoff sim` at tt, two samples for the read). The flow had built its clock tree on CLK from six clkbuf_16, which switch on every edge, and the simulated netlist had none of them. The cells' own capacitance adds the rest: the synthesised netlist with its kit cells extracted and about 1 fF of wiring for each load pin gave energy_seq 0.408 pJ (a copy of the tree, not kept).
