@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review, S1 to S4 from the second, R10 to R16 from the review of the first landed circuit, which read its waveforms and swept one cell pair at DC, R17 to R21 and R23 from the review of the drawn core and its energy plan, and R22 and R24 from running the README's two commands on a clean clone. A run named as later work has not been made yet, and its part is on the pending list.
+The plan was reviewed twice by reading and hand calculation against the requirements, before any circuit existed. Each row below is a case that broke the plan, its severity, what was changed, and the run that shows the change holds. Cases R1 to R9 come from the first review, S1 to S4 from the second, R10 to R16 from the review of the first landed circuit, which read its waveforms and swept one cell pair at DC, R17 to R21 and R23 from the review of the drawn core and its energy plan, and R22 and R24 from running the README's two commands on a clean clone, and R25 from simulating the sequencer as the flow places it. A run named as later work has not been made yet, and its part is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The plan was reviewed twice by reading and hand calculation against the requirem
      - Degrades
      - `make demo` runs the read row's bench through `signoff sim` at tt and prints sample 1, so it reads the extracted core with the configuration's options and the die of CI's sample 1. The header builder is gone.
      - `make demo` on a clean clone of commit 2b384d3, whose words and figures match the CI run of commit 94bbcc5 at tt, sample 1, and the main job's tests on a short fixture (tests/cases/demo_read).
+   * - R25
+     - pt_seq was simulated without its cells' junctions, its wiring and the flow's clock tree, six clkbuf_16 on CLK.
+     - Blocks
+     - The placed block, kit cells extracted, global-route wiring, and a tree on capture_clock only.
+     - read, energy_seq.

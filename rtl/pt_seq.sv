@@ -103,7 +103,7 @@ module pt_seq (
     // PREB carries sixteen columns' precharge and footer gates and the core's wiring (about
     // 120 fF). SAE drives only the input of the core's sense clock driver (pt_clock), which
     // sets the columns' edge. ADDR and STEP_OUT move only when a request is accepted, a cycle
-    // ahead of ROW_EN.
+    // ahead of ROW_EN, behind the capture clock's tree. STEP_OUT's buf_2 carries the bias taps.
     (* keep *) sky130_fd_sc_hd__clkinv_4 preb_driver   (.A(precharge),    .Y(PREB));
     (* keep *) sky130_fd_sc_hd__buf_2    sae_driver    (.A(sense_enable), .X(SAE));
     (* keep *) sky130_fd_sc_hd__buf_2    row_en_driver (.A(row_enable),   .X(ROW_EN));
@@ -114,7 +114,7 @@ module pt_seq (
     end
 
     for (genvar i = 0; i < 2; i++) begin : step_drivers
-        (* keep *) sky130_fd_sc_hd__buf_1 driver (.A(step[i]), .X(STEP_OUT[i]));
+        (* keep *) sky130_fd_sc_hd__buf_2 driver (.A(step[i]), .X(STEP_OUT[i]));
     end
 
 endmodule

@@ -28,6 +28,10 @@ export DONT_BUFFER_PORTS = 1
 
 export CORE_UTILIZATION = 35
 
-# The tree is built on CLK alone, capture_clock behind the kit clock gate included. The latch
-# enables keep the RTL's gates, one for sixteen latches, as the macro simulates them.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLK
+# Clock tree on capture_clock only, of clkbuf_1
+# CLK reaches five control registers and the clock gate, all within a few tens of um, so its
+# pin drives them straight. The tree that the flow builds on CLK by default is six clkbuf_16
+# toggling on every edge, about 0.6 pJ a bit of read energy. The latch enables keep the RTL's
+# gates, one for sixteen latches.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets capture_clock \
+	-buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load

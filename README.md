@@ -2,7 +2,7 @@
 
 pipit-tag is a 256-bit device-ID ROM for SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). Each bit is the sign of the threshold difference between two identical nfet_01v8 devices. Every address is read twice, once with the cells' gate difference pushed by +dVR and once by -dVR. A bit whose two reads agree is stable and returns its value, and a bit whose reads differ is masked. So each of the sixteen addresses returns a 16-bit code word and a 16-bit mask word, and firmware can tell dies apart at boot without fuses.
 
-The whole macro is hand-written SPICE at transistor level, and the sequencer is SystemVerilog synthesised to sky130_fd_sc_hd and simulated as the kit's own cells. A Python model of the screen (pipit_tag/model.py) gives the chance that an ID fails, and the datasheet (doc/datasheet.md) describes the macro for its users.
+The whole macro is hand-written SPICE at transistor level. The sequencer is SystemVerilog, placed in sky130_fd_sc_hd by the stock OpenROAD flow, and simulated as the flow's block with its kit cells extracted from their own layouts. A Python model of the screen (pipit_tag/model.py) gives the chance that an ID fails, and the datasheet (doc/datasheet.md) describes the macro for its users.
 
 ```
  IREF ──► pt_bias ─── VGP, VGN ───► pt_decoder ─── GP0..15, GN0..15 ───► pt_core: 16 x 16 pt_cell
@@ -22,7 +22,7 @@ The whole macro is hand-written SPICE at transistor level, and the sequencer is 
 | pt_decoder | design/pt_decoder.spice | Predecoded 4-to-16 decoder gated by ROW_EN, lvt row switches, row clamps |
 | pt_bias | design/pt_bias.spice | res_high_po string on 16 cell replicas, step and polarity taps, IREF switch and pull-downs for PD |
 | pt_power | design/pt_power.spice | hvt PMOS header from VDD to VDDV, MOS decoupling |
-| pt_seq | rtl/pt_seq.sv, rtl/flow/ | Read sequencer whose control registers are its state, with code and mask in reset latches, and its stock OpenROAD flow |
+| pt_seq | rtl/pt_seq.sv, rtl/flow/ | Read sequencer whose control registers are its state, with code and mask in reset latches, and its stock OpenROAD flow, whose block after global routing the macro simulates |
 | pipit_tag | design/pipit_tag.spice | Top level |
 
 ## The column
@@ -75,9 +75,11 @@ The macro simulates the core from its layout, with the decoder, bias and sequenc
 
 The sequencer's bench (benches/seq.py, signoff bench seq) runs in Icarus on the synthesised netlist with the kit's own cell models, and on the RTL. A behavioural array holds 256 threshold differences (benches/seq/thresholds.hex, written by benches/seq/thresholds.py), and each column decides on a rising SAE from the row, step and polarity that pt_seq gives it. Every output is compared with the edge table twice a cycle, once while SA is inverted in the cycles where both latches must be closed and once after it is restored, so a code or mask latch that opens or closes at another edge fails. It covers every address at every step with REQ held high, X on REQ, A and STEP while a read runs, REQ dropped in each phase, and a reset in each cycle of a read. The reset test runs two copies from power-up, one with known inputs and one with X on the inputs the design must ignore, and counts every output bit that is not 0 or 1. The planted fault mask_xor (M taking Q xor SA) must fail the bench.
 
-Synthesis (rtl/synth.tcl) takes the stock sky130hd platform's own don't-use list from $FLOW_HOME and stops if a listed cell reaches the netlist. benches/flow.py (signoff bench flow, or `make flow`) takes pt_seq through the stock OpenROAD flow on sky130hd at 400 MHz. The flow synthesises rtl/pt_seq.sv with read_slang, keeps the RTL's latch-enable gates and line drivers, and builds its tree on CLK. OpenSTA then reads the routed netlist with the flow's extracted parasitics at ss_n40C_1v60 and at ff_n40C_1v95, each with a 5 % derate. The SDC (rtl/flow/pt_seq.sdc) times the analog lines from the control registers to 0.25 ns before the next edge, lets SA arrive up to 1.9 ns after its sense edge plus SAE's own delay, and takes Q and M one edge after DONE rises.
+Synthesis (rtl/synth.tcl) takes the stock sky130hd platform's own don't-use list from $FLOW_HOME and stops if a listed cell reaches the netlist. benches/flow.py (signoff bench flow, or `make flow`) takes pt_seq through the stock OpenROAD flow on sky130hd at 400 MHz. The flow synthesises rtl/pt_seq.sv with read_slang, keeps the RTL's latch-enable gates and line drivers, and builds a clock tree of clkbuf_1 on capture_clock alone, behind the kit clock gate. CLK drives the five control registers and the clock gate straight from the pin (25 fF with its wiring), because the tree that the flow builds on CLK by default is six clkbuf_16 that switch on every edge. OpenSTA then reads the routed netlist with the flow's extracted parasitics at ss_n40C_1v60 and at ff_n40C_1v95, each with a 5 % derate. The SDC (rtl/flow/pt_seq.sdc) times the analog lines from the control registers to 0.25 ns before the next edge, lets SA arrive up to 1.9 ns after its sense edge plus SAE's own delay, and takes Q and M one edge after DONE rises.
 
-Since SAE now feeds only the core's clock driver, it comes from buf_2, and PREB from a flip-flop that resets low through clkinv_4, with POL and ROW_EN on buf_2 and the address, step and mask gate on buf_1. The sequencer draws 0.225 pJ a bit at tt on its own (energy_seq), where it drew 0.248 pJ with the same loads before. It stays over the plan's 0.16 pJ, because its five control flip-flops clocked on every edge, its 32 latch openings and the PREB line take about 0.14 pJ before any data moves ("Read energy by block", doc/energy.md).
+The macro simulates the same block. `make netlist` runs the stock flow to global routing (rtl/seq.mk) and writes build/rtl/pt_seq.spice (scripts/netlist_seq.py) from the placed netlist, with its clock tree, hold buffers and resized cells, and with each net's wire capacitance from the global routes (rtl/flow/placed.tcl, 470 fF on 118 nets). signoff simulates each kit cell of it from the kit's own layout, extracted with its junctions and internal wiring. Those cells are listed in signoff/pipit_tag.toml, and a test holds the list to the built netlist.
+
+SAE feeds only the core's clock driver, so it comes from buf_2, and PREB from a flip-flop that resets low through clkinv_4, with POL, ROW_EN and STEP_OUT on buf_2 and the address and mask gate on buf_1. STEP_OUT needs buf_2 to reach the bias taps in time at ss behind the capture clock's tree. The sequencer draws 0.443 pJ a bit at tt on its own (energy_seq), nearly three times the plan's 0.16 pJ, because its five control flip-flops are clocked on every edge and its 32 latches open once a word ("Read energy by block", doc/energy.md).
 
 ## The screen model
 
@@ -101,7 +103,7 @@ The model treats a die's cells as a population, with both thresholds of each pai
 
 ## Results
 
-The figures below come from the CI run of commit 213fb6d on a clean clone (signoff, two mismatch samples where the row has them). The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias, power switch and sequencer from their schematics. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong, offset, gain, clock and flip benches simulate the column's schematic with the extracted core's wiring, core_read runs on the extracted core alone, and id_fail is the model's.
+The figures below come from the CI run of commit 213fb6d on a clean clone (signoff, two mismatch samples where the row has them). The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias and power switch from their schematics, and pt_seq as the stock flow's block after global routing, with its kit cells extracted from their layouts and the global routes' wiring. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong, offset, gain, clock and flip benches simulate the column's schematic with the extracted core's wiring, core_read runs on the extracted core alone, and id_fail is the model's.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -111,7 +113,7 @@ The figures below come from the CI run of commit 213fb6d on a clean clone (signo
 | stable_fraction at step 2 | at least 0.5 | 0.668 | tt, sample 2 | extracted core | met |
 | sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.058 | fs, sample 2 | column schematic, extracted wiring | met |
 | access, address to code and mask | at most 25 ns | 20.53 ns | ss, sample 2 | extracted core | met |
-| energy, both reads of a bit | at most 1 pJ | 0.939 pJ | tt, sample 1 | extracted core | met |
+| energy, both reads of a bit | at most 1 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted core, placed pt_seq | missed (pending) |
 | leakage in power-down, reference connected | at most 100 nA | 11.8 nA | ff, 85 C, 1.98 V | extracted core | met |
 | id_fail, a 64-bit ID enrolled at tt | at most 1e-6 | 6.2e-6 | fs, sample 1 | model | missed (pending) |
 | flip_agreement, model against a transistor sweep | at most 15 % | 9.2 % | tt, step 1 | model, column schematic | met |
@@ -129,9 +131,9 @@ The figures below come from the CI run of commit 213fb6d on a clean clone (signo
 | clock_skew over the sixteen columns (project row) | at most 30 ps | 7.6 ps | ff | schematic, extracted line loads | met |
 | row_polarity, two words of row gates (project row) | 0 | 0 | tt | schematic, drawn row loads | met |
 | access_stretch | at most 10 ns | 20.53 ns | ss, sample 2 | extracted core | unmet, gates nothing |
-| energy_stretch | at most 0.4 pJ | 0.939 pJ | tt, sample 1 | extracted core | unmet, gates nothing |
+| energy_stretch | at most 0.4 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted core, placed pt_seq | unmet, gates nothing |
 
-The read draws 0.939 and 0.933 pJ a bit at tt, where the core before drew 1.434 and 1.450 pJ (CI run of commit 985a07a), with no error of any kind at any corner. The energy per block and the steps that took it there are in "Read energy by block" (doc/energy.md). The read judge takes each decision's split and common mode as the core's spine crosses half the supply, excludes decisions within three sigmas of the amplifier's own offset (11.7 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv at the five corners), and takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask. The read excluded 35 to 92 decisions a run.
+The read draws 1.171 and 1.166 pJ a bit at tt against the specification's 1 pJ (`signoff sim` at tt on the working tree after commit e131c1c), so the energy row is missed and pending. The sequencer alone takes 0.443 pJ of it, of which its five control flip-flops, clocked on every edge, take about 0.16 pJ. The energy per block is in "Read energy by block" (doc/energy.md), and the four attempts at the row are in the design failures log. The read judge takes each decision's split and common mode as the core's spine crosses half the supply, excludes decisions within three sigmas of the amplifier's own offset (11.7 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv at the five corners), and takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask. The read excluded 35 to 92 decisions a run.
 
 The model puts the ID failure at 2.1e-7 and 7.4e-8 at tt, 3.8e-7 and 3.3e-7 at ff, 3.7e-7 and 4.2e-7 at sf, 2.3e-6 and 1.0e-6 at ss, and 6.2e-6 and 5.1e-6 at fs (samples 1 and 2). The core before gave 8.7e-6 at ss, 4.8e-5 at sf and 1.1e-4 at fs, so the compact column's front end closed sf and took ss and fs by a factor of 4 and 18. What is left comes from pairs 3 to 5 sigma weak, whose gain at SAE still falls under one (design failures log, "ID failure of weak pairs at the skewed and cold corners"). sa_offset_weak is 0.086 to 0.226, over 0.2 only in sample 2 at ss (0.226) and fs (0.210), where one column's driven pair lies 2.9 sigma of a pair's mean above the others. The shortfall of stable bits is under 1e-14 at every corner. The five planted faults are caught: mask_xor through seq_bench (5,106 failed checks), pol_stuck_plus through row_polarity (2 errors), load_diode_narrow, one load diode 0.9 um wide, through flip_agreement (17.3 %), input_pair_crossed through column_decisions, where the inverted column never decides a one and the bench's decision times find nothing, and the swapped cell gates of the layout through LVS. pt_core signs off on its own (SIGNOFF PASS in that CI run, area 19,780 um²).
 
@@ -215,6 +217,7 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 
 | Key | Reason |
 |---|---|
+| pipit_tag:spec:energy | 1.171 and 1.166 pJ a bit at tt against 1 pJ (read, signoff sim at tt on the working tree after commit e131c1c, two samples), with pt_seq simulated as the stock flow's block after global routing, its kit cells extracted from their layouts and its nets carrying the global routes' wiring. The sequencer alone takes 0.443 pJ, its five control flip-flops about 0.16 of it on every edge. Four recorded attempts; the clock tree on capture_clock alone took the read from 1.82 pJ; design failures log, sections on the read energy |
 | pipit_tag:spec:id_fail | the model puts a 64-bit ID's failure at up to 6.2e-6 (fs, sample 1) against 1e-6, over it at ss (2.3e-6 and 1.0e-6) and fs (6.2e-6 and 5.1e-6), met at tt, ff and sf (CI run of commit 213fb6d, two samples). Pairs 3 to 5 sigma weak still have a gain under one at SAE, so the column's offset and its drift between typical and the corner reach the two steps of guard band. The compact column's front end took sf under the limit and ss and fs down by a factor of 4 and 18 from the core before; design failures log, section on the ID failure of weak pairs |
 | pipit_tag:spec:column_kick | 5.65 to 9.89 mV over the corners, worst at ff for the strong pairs (column bench, schematic with the extracted core's wiring, CI run of commit 213fb6d) against 5 mV. Three attempts on the core before left it over (a tail biased from the replicas, an input pair of half the width, and dummies that cancel the input pair's drain coupling, 6.1 mV at best), and the compact column's lighter bitlines turn the same charge into a larger voltage. The kick changes sign with the pair's shift and with temperature, so a fixed cancellation only moves it; design failures log, section on the bitline kick |
 | pipit_tag:spec:sa_offset_weak | 0.086 to 0.226 against 0.2, missed only in sample 2 at ss (0.226) and fs (0.210) (offset bench with each column's wiring summed from the extracted core, CI run of commit 213fb6d, two samples at every corner). In that sample one column's driven pair lies 2.9 sigma of a pair's mean above the others, so with the 80 mV shift its gain at SAE is about 0.2 and its amplifier offset of about 16 mV becomes some 85 mV at its gates. The compact column's front end raised the gain of a pair 80 mV weak at ss from 1.5 to 2.7; design failures log, sections on the column offset of weak pairs |

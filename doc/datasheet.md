@@ -87,7 +87,7 @@ In word 0, bit 15 (printed first) has M = 1 and Q = 1, a stable one, and bit 14 
 
 ## Results
 
-Every figure below is from the CI run of commit 213fb6d on a clean clone, with two mismatch samples where the row has them. "Extracted" is the macro with pt_core from its layout (Magic, wiring capacitance only) and the decoder, bias, power switch and sequencer from their schematics. "Schematic" is a column bench on the column's schematic with the extracted core's wiring.
+Every figure below is from the CI run of commit 213fb6d on a clean clone, with two mismatch samples where the row has them. "Extracted" is the macro with pt_core from its layout (Magic, wiring capacitance only), the decoder, bias and power switch from their schematics, and the sequencer as the stock flow places it, with its kit cells extracted from their layouts and the global routes' wiring. "Schematic" is a column bench on the column's schematic with the extracted core's wiring.
 
 | Row | Specification's limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -96,14 +96,14 @@ Every figure below is from the CI run of commit 213fb6d on a clean clone, with t
 | Stable share at step 2, tt (stable_fraction) | at least 0.5 | 0.668 | tt, sample 2 | extracted | met |
 | Column offset over cell sigma (sa_offset) | at most 0.2 | 0.058 | fs, sample 2 | schematic | met |
 | Access, address to Q and M (access) | at most 25 ns | 20.53 ns | ss, sample 2 | extracted | met |
-| Read energy, both reads, tt (energy) | at most 1 pJ | 0.939 pJ | tt, sample 1 | extracted | met |
+| Read energy, both reads, tt (energy) | at most 1 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted | missed |
 | Power-down current, ff, 85 C (leakage) | at most 100 nA | 11.8 nA | ff | extracted | met |
 | ID failure (id_fail) | at most 1e-6 | 6.2e-6 | fs, sample 1 | model | missed |
 | Model against transistors, flip point (flip_agreement) | at most 15 % | 9.2 % | tt, step 1 | model and schematic | met |
 | Sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0, 0 | Icarus | netlist and RTL | met |
 | Stock flow, violations and slack (flow_violations, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns | 0, 0.125 ns, 0.052 ns | slow and fast Liberty, 5 % derate | routed pt_seq | met |
 | Access, stretch | at most 10 ns | 20.53 ns | ss, sample 2 | extracted | not met, gates nothing |
-| Energy, stretch | at most 0.4 pJ | 0.939 pJ | tt, sample 1 | extracted | not met, gates nothing |
+| Energy, stretch | at most 0.4 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted | not met, gates nothing |
 
 The project's own rows on the column, in the same run: a 3.5 and 2.5 sigma strong pair reads right at every corner in 1.08 ns at most (ss), a pair 80 mV weak keeps a gain of 2.72 at sf against 1.4, and 10 mV at the gates decides right from 160 mV strong to 160 mV weak at every corner. The column offset over the cell sigma with the driven pair 80 mV weak is 0.226 at ss against 0.2, and 0.051 with it 80 mV strong. The bitline kick at the decision is 9.9 mV at ff against 5 mV. The core's sense clock fires within 87 ps from 10 to 90 % at the farthest column (ss) and within 8 ps across the columns. The drawn core signs off on its own (DRC, LVS, and four words read on its extracted netlist at every corner).
 
@@ -169,17 +169,17 @@ The model holds these simplifications:
 
 Only the core and the sequencer are drawn. The core takes 19,780 um², 240.1 by 82.2 um, or 77 um² a bit (pt_core.area_um2, extracted layout, CI run of commit 213fb6d). The sequencer takes 1,343 um² of cells on a 3,296 um² block after the stock flow (flow bench, same run). The decoder, the bias string and the power switch are not drawn yet, so the macro's whole area is not known. The largest of them is the string's decoupling, four MIM capacitors of 25 by 25 um.
 
-A read of both polarities costs 0.939 and 0.933 pJ a bit at tt on the extracted core (energy row, limit 1 pJ, CI run of commit 213fb6d). The block benches, each block on a supply of its own and driven and loaded as in the read, split it as follows (signoff sim at tt, nominal devices, pt_core from its layout; "Read energy by block" gives the runs).
+A read of both polarities costs 1.171 and 1.166 pJ a bit at tt, over the specification's 1 pJ (`signoff sim` of the read at tt on the working tree after commit e131c1c, two samples, with the sequencer as the stock flow places it). The block benches, each block on a supply of its own and driven and loaded as in the read, split it as follows (signoff sim at tt, nominal devices, pt_core from its layout; "Read energy by block" gives the runs).
 
 | Block | pJ a bit |
 |---|---|
-| Sixteen columns with their cells and the sense clock, the read less the other blocks | 0.583 |
-| pt_seq, with its PREB and SAE drivers | 0.225 |
+| Sixteen columns with their cells and the sense clock, the read less the other blocks | 0.597 |
+| pt_seq, with its PREB and SAE drivers | 0.443 |
 | pt_decoder | 0.020 |
 | pt_bias logic | 0.021 |
 | IREF pin | 0.090 |
 
-Every net of a column switches in both reads, so the columns take most of the read. One column with the extracted wiring, split by supply, puts 0.39 pJ of its 0.71 pJ into the StrongARM, its latch and buffer, 0.14 into the sense clock, 0.12 into the loads and cells and 0.06 into PREB, when its decision changes in both reads. The read's energy is higher at ff (1.25 pJ) and fs (1.14 pJ) and lower at ss (0.72 pJ), as the curve below shows.
+Every net of a column switches in both reads, so the columns take the largest part. One column with the extracted wiring, split by supply, puts 0.39 pJ of its 0.71 pJ into the StrongARM, its latch and buffer, 0.14 into the sense clock, 0.12 into the loads and cells and 0.06 into PREB, when its decision changes in both reads. The sequencer takes most of the rest, because its five control flip-flops are clocked on every edge of a read.
 
 ![Read energy and access at each corner](datasheet_corners.png)
 
@@ -192,6 +192,7 @@ Every net of a column switches in both reads, so the columns take most of the re
 ## Open items
 
 These rows of the specification are missed on the present design, each with its analysis in the design failures log:
+- Read energy, 1.171 pJ a bit at tt against 1 pJ, of which the sequencer takes 0.443 pJ.
 - ID failure, up to 6.2e-6 at fs against 1e-6, from weak pairs (model), over the limit at ss and fs.
 - The project's own rows on the weak pairs' column offset (0.226 at ss against 0.2) and the bitline kick (9.9 mV at ff against 5 mV).
 

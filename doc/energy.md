@@ -27,19 +27,19 @@ The amplifier side is still the largest part. Without its wiring it drew 0.297 p
 
 The block benches put one block of the macro on a supply source of its own, driven as in the read and loaded with its next stage, and divide by the same 256 bits, so their figures add up to the read's. They are described in the section below on the block benches.
 
-| Block, pJ a bit at tt | Bench | Before (a468b85) | After |
+| Block, pJ a bit at tt | Bench | First drawn core (a468b85) | Now |
 |---|---|---|---|
-| Sixteen columns with their cells and the sense clock | energy_columns | 1.10 | not finished, 0.58 by difference |
-| pt_seq | energy_seq | 0.24 | 0.225 |
+| Sixteen columns with their cells and the sense clock | energy_columns | 1.10 | 0.60 by difference |
+| pt_seq, the flow's placed block with its cells extracted | energy_seq | 0.24 | 0.443 |
 | pt_decoder | energy_rows | 0.020 | 0.020 |
 | pt_bias logic | energy_rows | 0.021 | 0.021 |
 | IREF pin | energy_rows | 0.090 | 0.090 |
-| Sum of the other blocks | | 0.37 | 0.356 |
-| Read, energy_pj_per_bit | read | 1.43 and 1.45 | 0.939 and 0.933 |
+| Sum of the other blocks | | 0.37 | 0.574 |
+| Read, energy_pj_per_bit | read | 1.43 and 1.45 | 1.171 and 1.166 |
 
-The "before" figures are the design review's runs of the same benches on the first redrawn core (architecture, "Read energy on the drawn core"), and its read is the CI run of commit 985a07a. The "after" figures of energy_rows come from `signoff sim signoff/pipit_tag.toml energy_columns energy_rows --corner tt` at commit b39c6b9, energy_seq's from the sequencer of commit 213fb6d (see below), and the read from the CI run of commit 213fb6d (samples 1 and 2). energy_columns did not finish on the new core. It was stopped by signoff after 40 minutes and, run again with 90, stopped by hand after 52 minutes of CPU, so the columns' figure is the read's less the other blocks. It is less than the split bench's 0.709 pJ a column, because a real word changes about 13 of its 32 decisions where the split bench changes all of them.
+The first drawn core's figures are the design review's runs of the same benches (architecture, "Read energy on the drawn core"), with pt_seq simulated as its synthesised netlist in the kit's plain SPICE cells, and its read is the CI run of commit 985a07a. Today's read and energy_seq come from `signoff sim signoff/pipit_tag.toml read energy_seq --corner tt` on the working tree after commit e131c1c (samples 1 and 2 for the read), and energy_rows from the same command at commit b39c6b9, since the decoder and the bias have not changed. energy_columns did not finish on the compact core. It was stopped by signoff after 40 minutes and, run again with 90, stopped by hand after 52 minutes of CPU, so the columns' figure is the read's less the other blocks. It is less than the split bench's 0.709 pJ a column, because a real word changes about 13 of its 32 decisions where the split bench changes all of them.
 
-The read is 1.25 and 1.24 pJ a bit at ff, 1.14 and 1.13 at fs, 0.72 and 0.71 at ss, and 0.76 and 0.75 at sf (same CI run). The row applies at tt only.
+The energy row is missed by 0.17 pJ a bit, and the sequencer is the block over its plan (0.16 pJ, architecture, "Read energy on the drawn core"). The section below gives its parts.
 
 ## The block benches
 
@@ -62,40 +62,32 @@ Each block bench puts one block on a supply source of its own, with both its VDD
 | NOR latch and output buffer at minimum | 0.05 | energy_split on a copy of the tree |
 | Footer switch on PREB 1 um instead of 2 um | 0.019 | energy_split on a copy of the tree |
 | PREB line 72 fF instead of 120 fF, SAE 2.5 fF instead of 104 fF | about 0.04 | energy_split |
-| Leaner sequencer | 0.023 | energy_seq |
+| Leaner sequencer, before its cells were extracted | 0.023 | energy_seq |
 
 The savings of the single changes were measured one at a time on the schematic with the wiring targets of the compact column, so they overlap and do not add up exactly.
 
-## The leaner sequencer
+## The sequencer
 
-The core's one sense clock leaves SAE with a single load, the input of pt_clock, while PREB still reaches the precharge trio and footer of every column. energy_seq hangs exactly those loads on the sequencer, the real pt_bitline gates and pt_clock, with the redrawn core's extracted wiring (PREB 72 fF, SAE 2.5 fF, from benches/column_wiring.inc). Each figure below is `signoff sim signoff/pipit_tag.toml energy_seq --corner tt` on the working tree after commit b39c6b9.
+The macro simulates pt_seq as the stock flow places it. `make netlist` runs the flow to global routing and writes build/rtl/pt_seq.spice from the placed netlist, with its clock tree, hold buffers and resized cells, and with each net's wire capacitance from the global routes (470 fF on 118 nets). signoff simulates every kit cell of that netlist from the kit's own layout, extracted with its junctions and internal wiring. The kit's plain SPICE cells carry no junction areas, and a dfrtp_1 drew 16.8 fJ from its clock in every cycle in plain ngspice, where the tt Liberty, which is characterised from the layout, gives it 41 fJ.
 
-| Step | energy_seq at tt |
-|---|---|
-| The sequencer of b39c6b9 | 0.248 pJ |
-| SAE on buf_2 in place of buf_8 | 0.238 pJ |
-| PREB from a flip-flop that resets low, through clkinv_4, in place of a set flip-flop and buf_6, and the code latch gate on and2b_1 | 0.229 pJ |
-| POL and ROW_EN on buf_2, and ADDR, STEP_OUT and the mask latch gate on buf_1 (commit 213fb6d) | 0.225 pJ |
-| Trial, not kept: POL, ROW_EN and DONE on a second clock gate that opens at E0, E1, E4 and E7 | 0.225 pJ |
+energy_seq hangs the sequencer's real loads on it, the PREB gates of sixteen pt_bitline and pt_clock on SAE, with the redrawn core's extracted wiring (PREB 72 fF, SAE 2.5 fF, from benches/column_wiring.inc). CLK drives the five control registers and the clock gate straight from the pin, and the flow builds its tree of clkbuf_1 on capture_clock alone, which moves once a word. The flow's own choice, a tree of six clkbuf_16 on CLK, took energy_seq to 1.108 pJ a bit and the read to 1.82 pJ (design failures log, "Read energy with the sequencer's cells extracted").
 
-The trial's gate draws about as much in a cycle as the three flip-flops it stops, and it made ROW_EN 0.13 ns and POL 0.11 ns later. At ss the sequencer draws 0.174 pJ a bit, where the one before drew 0.190.
-
-A copy of the last run with every cell of pt_seq on its own supply (plain ngspice, not kept) shows where the energy goes.
+energy_seq gives 0.443 pJ a bit at tt. A copy of that run with every cell of the placed block on a supply of its own (`signoff sim` of a copy of the bench on the working tree after commit e131c1c, not kept) shows where it goes, and its parts add up to the same 0.443 pJ.
 
 | Part | pJ a bit |
 |---|---|
-| Five control flip-flops, clocked on every edge | 0.071 |
-| PREB driver, with its line of 118 fF | 0.048 |
-| 32 code and mask latches | 0.038 |
-| Next-state logic | 0.015 |
-| The two latch enable gates | 0.010 |
-| POL, ROW_EN, ADDR and STEP_OUT drivers | 0.010 |
-| Capture clock gate | 0.009 |
-| Six address and step flip-flops | 0.009 |
-| XNOR gates of the mask | 0.009 |
-| SAE driver | 0.006 |
+| Five control flip-flops, clocked on every edge | 0.163 |
+| 32 code and mask latches | 0.077 |
+| PREB driver, with its line | 0.051 |
+| Next-state logic | 0.032 |
+| The two latch enable gates, with their lines | 0.028 |
+| Capture clock gate and its tree | 0.026 |
+| Six address and step flip-flops | 0.021 |
+| SAE, POL, ROW_EN, ADDR and STEP_OUT drivers | 0.019 |
+| XNOR gates of the mask | 0.019 |
+| Hold buffers on A and STEP, and the reset buffer | 0.009 |
 
-The sequencer stays over the plan's 0.16 pJ, and no sizing closes it. About 0.14 pJ is drawn before any data moves. A dfrtp_1 draws 16.8 fJ from its clock alone in every cycle and a dlrtp_1 12.6 fJ for each opening (single kit cells at tt in plain ngspice), so the five control registers cost 0.042 pJ and the 32 latches 0.025 pJ, with about 0.006 pJ for their enable lines, and the PREB line takes 0.048 pJ. A sequencer within that budget needs fewer clocked registers or fewer latch openings a word than this edge table and the latches of design review R20 allow. The read meets its row without it.
+The five control registers are the sequencer's state, and each must leave a flip-flop for the analog lines it drives, so they are clocked on all eight edges of a read although each changes on two to four of them. A second clock gate for POL, ROW_EN and DONE, tried on the plain cells, drew about as much as the three flip-flops it stopped. For the read to meet 1 pJ the sequencer would have to come under about 0.27 pJ a bit, which needs fewer clocked registers or fewer latch openings a word than the edge table and the latches of design review R20 allow.
 
 ## What was not run
 

@@ -244,3 +244,6 @@ The compact column brings X1, X2, OUT1, OUT2 and TAIL to 3.4 to 4.7 fF of wiring
 
 ## Read energy with the sequencer's cells extracted
 The read counted 0.939 pJ a bit at tt (CI run of commit 213fb6d) with pt_seq simulated as its synthesised netlist in the kit's SPICE cells, whose transistors carry no junction areas, and with no wiring between the cells. Simulated as the stock flow's block after global routing (`make netlist`), with every kit cell extracted from the kit's own layout and every net carrying the wiring of its global route, the read takes 1.823 and 1.822 pJ a bit at tt and energy_seq 1.108 pJ where it gave 0.225 (`signoff sim` at tt, two samples for the read). The flow had built its clock tree on CLK from six clkbuf_16, which switch on every edge, and the simulated netlist had none of them. The cells' own capacitance adds the rest: the synthesised netlist with its kit cells extracted and about 1 fF of wiring for each load pin gave energy_seq 0.408 pJ (a copy of the tree, not kept).
+
+## Read energy with the sequencer's cells extracted, fourth attempt
+The flow now builds its clock tree on capture_clock alone, of clkbuf_1, and CLK drives the five control registers and the clock gate straight from the pin (25 fF with its wiring). A tree of clkbuf_1 on CLK as well, tried first, still took energy_seq to 0.547 pJ (an earlier netlist with part of its wiring, not kept), of which its six buffers and dummy load drew about 0.12. With the capture tree alone, STEP_OUT on buf_1 missed the stock flow's slow slack by 0.29 ns (flow bench), since the control registers no longer wait behind a tree, so STEP_OUT is back on buf_2. The flow bench then gives no violation, 0 ns slow slack (the mask latches borrow) and 0.12 ns fast. The read takes 1.171 and 1.166 pJ a bit at tt with no error, access 20.62 ns, and energy_seq 0.443 pJ (`signoff sim` at tt on the working tree after commit e131c1c). The sequencer's parts are in "Read energy by block". Its five control registers alone take 0.163 pJ, because each is clocked on all eight edges of a read, and the row would need the whole sequencer under about 0.27 pJ. The row stays missed with this figure.
