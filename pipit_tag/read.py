@@ -274,9 +274,12 @@ def last_crossing(time, values, threshold, start, stop):
 
 
 def access_time(waves, word, vdd, period=PERIOD):
-    """From the address change to the later of DONE rising and the last code or mask output settling."""
-    start, stop = edge(word, 4, period), edge(word, 8, period)
-    done = last_crossing(waves.time, waves.signals["v(done)"], vdd / 2, edge(word, 7, period), stop)
+    """From the address change to the later of DONE rising and the last code or mask output settling.
+
+    Outputs are followed up to E9, the edge at which the datasheet takes Q and M, because at ss a
+    mask output can still move just after E8. DONE falls again at E8 when the next read starts."""
+    start, stop = edge(word, 4, period), edge(word, 9, period)
+    done = last_crossing(waves.time, waves.signals["v(done)"], vdd / 2, edge(word, 7, period), edge(word, 8, period))
     if done is None:
         raise ValueError(f"DONE never rose after word {word}")
     latest = done

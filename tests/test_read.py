@@ -155,6 +155,13 @@ def test_access_takes_the_later_of_done_and_mask():
     assert max(late) == pytest.approx(lead + 0.6e-9, abs=0.06e-9)
 
 
+def test_access_sees_a_mask_output_after_e8():
+    # M settling 0.6 ns after E8: the access runs past E8, and DONE's fall at E8 is not taken for it.
+    late = read.judge(synthetic(mask_delay=read.PERIOD + 0.6e-9), VDD, WINDOW).access
+    lead = read.edge(0, 7) - read.address_change(0)
+    assert max(late) == pytest.approx(lead + read.PERIOD + 0.6e-9, abs=0.06e-9)
+
+
 def test_access_fails_without_done():
     waves = synthetic()
     waves.signals["v(done)"][:] = 0

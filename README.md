@@ -109,7 +109,7 @@ The figures below come from the CI run of commit 213fb6d on a clean clone (signo
 |---|---|---|---|---|---|
 | read_tt, wrong bits and rows at tt | 0 | 0 | tt, both samples | extracted core | met |
 | read, at every corner | 0 | 0 | every corner and sample | extracted core | met |
-| stable_flips, bits stable at tt that change at a corner | 0 | 0 | every corner and sample | extracted core | met |
+| stable_flips, bits stable at tt that change at a corner, enrolled at step 3 at tt, read at step 1 | 0 | 0 | every corner and sample | extracted core | met |
 | stable_fraction at step 2 | at least 0.5 | 0.668 | tt, sample 2 | extracted core | met |
 | sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.058 | fs, sample 2 | column schematic, extracted wiring | met |
 | access, address to code and mask | at most 25 ns | 20.53 ns | ss, sample 2 | extracted core | met |

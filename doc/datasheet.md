@@ -92,7 +92,7 @@ Every figure below is from the CI run of commit 213fb6d on a clean clone, with t
 | Row | Specification's limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Read of all sixteen words, wrong bits and rows (read, read_tt) | 0 | 0 | every corner and sample | extracted | met |
-| Stable bits at tt that change at a corner (stable_flips) | 0 | 0 | every corner and sample | extracted | met |
+| Stable bits at tt that change at a corner, enrolled at step 3 at tt, read at step 1 (stable_flips) | 0 | 0 | every corner and sample | extracted | met |
 | Stable share at step 2, tt (stable_fraction) | at least 0.5 | 0.668 | tt, sample 2 | extracted | met |
 | Column offset over cell sigma (sa_offset) | at most 0.2 | 0.058 | fs, sample 2 | schematic | met |
 | Access, address to Q and M (access) | at most 25 ns | 20.53 ns | ss, sample 2 | extracted | met |
