@@ -50,7 +50,7 @@ A read takes eight cycles on rising edges. REQ, A and STEP are sampled at E0, an
 | E7 | SAE low, row off, DONE high, mask latches open on Q xnor SA |
 | E8 | The next E0 |
 
-Take Q and M at the clock edge after DONE is seen high, which is E9, or the next read's E1 when REQ stays high. Q then holds until the next read's E4 and M until its E7. In the transistor read, Q and M settle within 20.53 ns of the address change at every corner, before E8 (21.25 ns after the address change). A trial of the stock flow's timing of the routed sequencer with M taken at E8 missed by about 1.4 ns at ss, with the slow Liberty and a 5 % derate, which is why we ask for the edge after. While DONE stays high the mask latches stay open, but the columns hold their decisions, so M does not move.
+Take Q and M at the clock edge after DONE is seen high, which is E9, or the next read's E1 when REQ stays high. Q then holds until the next read's E4 and M until its E7. In the transistor read, Q and M settle within 20.53 ns of the address change at every corner, and at ss a mask output can still move just after E8, so take Q and M at E9. A trial of the stock flow's timing of the routed sequencer with M taken at E8 missed by about 1.4 ns at ss, with the slow Liberty and a 5 % derate, which is why we ask for the edge after. While DONE stays high the mask latches stay open, but the columns hold their decisions, so M does not move.
 
 ![One read at tt](datasheet_read.png)
 
