@@ -8,7 +8,7 @@
 .include read_body.inc
 
 .control
-tran 25p 12975n 0 10n uic
+tran 25p 13075n 0 10n uic
 meas tran charge_vdd integ i(vvdd) from=120n to=12970n
 meas tran charge_iref integ i(viref) from=120n to=12970n
 set wr_singlescale

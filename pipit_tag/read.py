@@ -71,8 +71,9 @@ def address_change(word, period=PERIOD):
 
 
 def output_time(word, period=PERIOD):
-    """When a word's code and mask are sampled: late in the cycle after E7, before the next read can move them."""
-    return edge(word, 7, period) + 0.95 * period
+    """When a word's code and mask are sampled: late in the cycle before E9, the edge at which the
+    system takes them, and long before the next read's latches open at its E4 and E7."""
+    return edge(word, 8, period) + 0.95 * period
 
 
 @dataclass

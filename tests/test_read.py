@@ -162,6 +162,13 @@ def test_access_sees_a_mask_output_after_e8():
     assert max(late) == pytest.approx(lead + read.PERIOD + 0.6e-9, abs=0.06e-9)
 
 
+def test_outputs_are_taken_before_e9():
+    # M settling 0.6 ns after E8 is in time for E9; settling after E9 is wrong in every bit that moves
+    assert read.judge(synthetic(mask_delay=read.PERIOD + 0.6e-9), VDD, WINDOW).outputs == 0
+    late = read.judge(synthetic(mask_delay=2 * read.PERIOD + 0.3e-9), VDD, WINDOW)
+    assert late.outputs > 0 and late.decisions == 0
+
+
 def test_access_fails_without_done():
     waves = synthetic()
     waves.signals["v(done)"][:] = 0
@@ -255,7 +262,7 @@ def test_deck_timing_sees_a_wrong_period():
 def test_timing_follows_the_period():
     assert read.edge(1, 0, 100e-9) == pytest.approx(970e-9)
     assert read.address_change(1, 100e-9) == pytest.approx(920e-9)
-    assert read.output_time(0, 100e-9) == pytest.approx(965e-9)
+    assert read.output_time(0, 100e-9) == pytest.approx(1065e-9)
     assert read.edge(1, 0) == pytest.approx(190e-9)
 
 

@@ -133,7 +133,7 @@ The figures below come from the CI run of commit 213fb6d on a clean clone (signo
 | access_stretch | at most 10 ns | 20.53 ns | ss, sample 2 | extracted core | unmet, gates nothing |
 | energy_stretch | at most 0.4 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted core, placed pt_seq | unmet, gates nothing |
 
-The read draws 1.171 and 1.166 pJ a bit at tt against the specification's 1 pJ (`signoff sim` at tt on the working tree after commit e131c1c), so the energy row is missed and pending. The sequencer alone takes 0.443 pJ of it, of which its five control flip-flops, clocked on every edge, take about 0.16 pJ. The energy per block is in "Read energy by block" (doc/energy.md), and the four attempts at the row are in the design failures log. The read judge takes each decision's split and common mode as the core's spine crosses half the supply, excludes decisions within three sigmas of the amplifier's own offset (11.7 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv at the five corners), and takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask. The read excluded 35 to 92 decisions a run.
+The read draws 1.171 and 1.166 pJ a bit at tt against the specification's 1 pJ (`signoff sim` at tt on the working tree after commit e131c1c), so the energy row is missed and pending. The sequencer alone takes 0.443 pJ of it, of which its five control flip-flops, clocked on every edge, take about 0.16 pJ. The energy per block is in "Read energy by block" (doc/energy.md), and the four attempts at the row are in the design failures log. The read judge takes each decision's split and common mode as the core's spine crosses half the supply, excludes decisions within three sigmas of the amplifier's own offset (11.7 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv at the five corners), takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask, and holds Q and M to those decisions just before E9, where the system takes them. The read excluded 35 to 92 decisions a run.
 
 The model puts the ID failure at 2.1e-7 and 7.4e-8 at tt, 3.8e-7 and 3.3e-7 at ff, 3.7e-7 and 4.2e-7 at sf, 2.3e-6 and 1.0e-6 at ss, and 6.2e-6 and 5.1e-6 at fs (samples 1 and 2). The core before gave 8.7e-6 at ss, 4.8e-5 at sf and 1.1e-4 at fs, so the compact column's front end closed sf and took ss and fs by a factor of 4 and 18. What is left comes from pairs 3 to 5 sigma weak, whose gain at SAE still falls under one (design failures log, "ID failure of weak pairs at the skewed and cold corners"). sa_offset_weak is 0.086 to 0.226, over 0.2 only in sample 2 at ss (0.226) and fs (0.210), where one column's driven pair lies 2.9 sigma of a pair's mean above the others. The shortfall of stable bits is under 1e-14 at every corner. The five planted faults are caught: mask_xor through seq_bench (5,106 failed checks), pol_stuck_plus through row_polarity (2 errors), load_diode_narrow, one load diode 0.9 um wide, through flip_agreement (17.3 %), input_pair_crossed through column_decisions, where the inverted column never decides a one and the bench's decision times find nothing, and the swapped cell gates of the layout through LVS. pt_core signs off on its own (SIGNOFF PASS in that CI run, area 19,780 um²).
 

@@ -247,3 +247,6 @@ The read counted 0.939 pJ a bit at tt (CI run of commit 213fb6d) with pt_seq sim
 
 ## Read energy with the sequencer's cells extracted, fourth attempt
 The flow now builds its clock tree on capture_clock alone, of clkbuf_1, and CLK drives the five control registers and the clock gate straight from the pin (25 fF with its wiring). A tree of clkbuf_1 on CLK as well, tried first, still took energy_seq to 0.547 pJ (an earlier netlist with part of its wiring, not kept), of which its six buffers and dummy load drew about 0.12. With the capture tree alone, STEP_OUT on buf_1 missed the stock flow's slow slack by 0.29 ns (flow bench), since the control registers no longer wait behind a tree, so STEP_OUT is back on buf_2. The flow bench then gives no violation, 0 ns slow slack (the mask latches borrow) and 0.12 ns fast. The read takes 1.171 and 1.166 pJ a bit at tt with no error, access 20.62 ns, and energy_seq 0.443 pJ (`signoff sim` at tt on the working tree after commit e131c1c). The sequencer's parts are in "Read energy by block". Its five control registers alone take 0.163 pJ, because each is clocked on all eight edges of a read, and the row would need the whole sequencer under about 0.27 pJ. The row stays missed with this figure.
+
+## Outputs judged before E8 at ss and sf
+With the sequencer's cells extracted the whole read path is slower at the slow corners. In the CI run of commit 47ae6d4 the last column decisions at ss settled up to 4.0 ns after the sense edge E6, and the mask outputs up to 1.23 ns after E8, so the read judge, which compared Q and M with the latched decisions 0.125 ns before E8, counted 100 and 124 output errors at ss and 26 and 22 at sf, with every decision right. The datasheet and the SDC take Q and M at E9, an edge after DONE is seen high. The judge now compares them 0.125 ns before E9, and the same runs judged again by benches/read_post.py count no error at any corner. The access figure, which follows the outputs to E9, is 22.53 ns at ss.
