@@ -103,7 +103,7 @@ The model treats a die's cells as a population, with both thresholds of each pai
 
 ## Results
 
-The figures below come from the CI run of commit 213fb6d on a clean clone (signoff, two mismatch samples where the row has them). The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias and power switch from their schematics, and pt_seq as the stock flow's block after global routing, with its kit cells extracted from their layouts and the global routes' wiring. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong, offset, gain, clock and flip benches simulate the column's schematic with the extracted core's wiring, core_read runs on the extracted core alone, and id_fail is the model's.
+The figures below come from the CI run of commit 33772b7 on a clean clone (signoff, two mismatch samples where the row has them). The macro's rows simulate pt_core from its layout (extracted by Magic, wiring capacitance only) with the decoder, bias and power switch from their schematics, and pt_seq as the stock flow's block after global routing, with its kit cells extracted from their layouts and the global routes' wiring. signoff labels those rows "on the schematic" because part of the netlist is. The column, strong, offset, gain, clock and flip benches simulate the column's schematic with the extracted core's wiring, core_read runs on the extracted core alone, and id_fail is the model's.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -112,13 +112,13 @@ The figures below come from the CI run of commit 213fb6d on a clean clone (signo
 | stable_flips, bits stable at tt that change at a corner, enrolled at step 3 at tt, read at step 1 | 0 | 0 | every corner and sample | extracted core | met |
 | stable_fraction at step 2 | at least 0.5 | 0.668 | tt, sample 2 | extracted core | met |
 | sa_offset, column offset sigma over cell sigma | at most 0.2 | 0.058 | fs, sample 2 | column schematic, extracted wiring | met |
-| access, address to code and mask | at most 25 ns | 20.53 ns | ss, sample 2 | extracted core | met |
-| energy, both reads of a bit | at most 1 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted core, placed pt_seq | missed (pending) |
-| leakage in power-down, reference connected | at most 100 nA | 11.8 nA | ff, 85 C, 1.98 V | extracted core | met |
+| access, address to code and mask | at most 25 ns | 22.53 ns | ss, sample 2 | extracted core | met |
+| energy, both reads of a bit | at most 1 pJ | 1.171 pJ | tt, sample 1 | extracted core | missed (pending) |
+| leakage in power-down, reference connected | at most 100 nA | 10.2 nA | ff, 85 C, 1.98 V | extracted core | met |
 | id_fail, a 64-bit ID enrolled at tt | at most 1e-6 | 6.2e-6 | fs, sample 1 | model | missed (pending) |
 | flip_agreement, model against a transistor sweep | at most 15 % | 9.2 % | tt, step 1 | model, column schematic | met |
 | seq_bench, seq_reset | 0 | 0, 0 | Icarus | synthesised netlist and RTL | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.125 ns, 0.052 ns | stock flow, slow and fast Liberty, 5 % derate | routed pt_seq | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0 ns, 0.122 ns | stock flow, slow and fast Liberty, 5 % derate | routed pt_seq | met |
 | core_read, the core alone (pt_core) | 0 | 0 | every corner and sample | extracted | met |
 | strong_cell (project row) | 0 | 0 | every corner | schematic, extracted wiring | met |
 | strong_cell_time (project row) | at most 1.9 ns | 1.08 ns | ss | schematic, extracted wiring | met |
@@ -130,10 +130,10 @@ The figures below come from the CI run of commit 213fb6d on a clean clone (signo
 | clock_slew, the spine's firing edge at the farthest column (project row) | at most 100 ps | 86.6 ps | ss | schematic, extracted line loads | met |
 | clock_skew over the sixteen columns (project row) | at most 30 ps | 7.6 ps | ff | schematic, extracted line loads | met |
 | row_polarity, two words of row gates (project row) | 0 | 0 | tt | schematic, drawn row loads | met |
-| access_stretch | at most 10 ns | 20.53 ns | ss, sample 2 | extracted core | unmet, gates nothing |
-| energy_stretch | at most 0.4 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted core, placed pt_seq | unmet, gates nothing |
+| access_stretch | at most 10 ns | 22.53 ns | ss, sample 2 | extracted core | unmet, gates nothing |
+| energy_stretch | at most 0.4 pJ | 1.171 pJ | tt, sample 1 | extracted core | unmet, gates nothing |
 
-The read draws 1.171 and 1.166 pJ a bit at tt against the specification's 1 pJ (`signoff sim` at tt on the working tree after commit e131c1c), so the energy row is missed and pending. The sequencer alone takes 0.443 pJ of it, of which its five control flip-flops, clocked on every edge, take about 0.16 pJ. The energy per block is in "Read energy by block" (doc/energy.md), and the four attempts at the row are in the design failures log. The read judge takes each decision's split and common mode as the core's spine crosses half the supply, excludes decisions within three sigmas of the amplifier's own offset (11.7 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv at the five corners), takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask, and holds Q and M to those decisions just before E9, where the system takes them. The read excluded 35 to 92 decisions a run.
+The read draws 1.171 and 1.166 pJ a bit at tt against the specification's 1 pJ, so the energy row is missed and pending. It draws up to 1.53 pJ at ff, 1.41 at fs, 0.95 at sf and 0.90 at ss, where the row does not apply. The sequencer alone takes 0.443 pJ of it, of which its five control flip-flops, clocked on every edge, take about 0.16 pJ. The energy per block is in "Read energy by block" (doc/energy.md), and the four attempts at the row are in the design failures log. The read judge takes each decision's split and common mode as the core's spine crosses half the supply, excludes decisions within three sigmas of the amplifier's own offset (11.7 mV at the bitlines, the pooled RMS of the offset bench's sense_sigma_mv at the five corners), takes each decision just before the sequencer's latch closes on it, at E5 for the code and E8 for the mask, and holds Q and M to those decisions just before E9, where the system takes them. The read excluded 35 to 92 decisions a run. At ss the sequencer puts the last mask output 1.2 ns after E8, which the access figure of 22.53 ns includes.
 
 The model puts the ID failure at 2.1e-7 and 7.4e-8 at tt, 3.8e-7 and 3.3e-7 at ff, 3.7e-7 and 4.2e-7 at sf, 2.3e-6 and 1.0e-6 at ss, and 6.2e-6 and 5.1e-6 at fs (samples 1 and 2). The core before gave 8.7e-6 at ss, 4.8e-5 at sf and 1.1e-4 at fs, so the compact column's front end closed sf and took ss and fs by a factor of 4 and 18. What is left comes from pairs 3 to 5 sigma weak, whose gain at SAE still falls under one (design failures log, "ID failure of weak pairs at the skewed and cold corners"). sa_offset_weak is 0.086 to 0.226, over 0.2 only in sample 2 at ss (0.226) and fs (0.210), where one column's driven pair lies 2.9 sigma of a pair's mean above the others. The shortfall of stable bits is under 1e-14 at every corner. The five planted faults are caught: mask_xor through seq_bench (5,106 failed checks), pol_stuck_plus through row_polarity (2 errors), load_diode_narrow, one load diode 0.9 um wide, through flip_agreement (17.3 %), input_pair_crossed through column_decisions, where the inverted column never decides a one and the bench's decision times find nothing, and the swapped cell gates of the layout through LVS. pt_core signs off on its own (SIGNOFF PASS in that CI run, area 19,780 um²).
 
@@ -141,11 +141,11 @@ The stability row rests on one seed drawing the same cell thresholds at every co
 
 The crossings of the ranges (`make crossings`, `make stability-seeds`) are recorded in "pipit-tag at the crossings of its ranges" (doc/crossings.md). Every block holds at every crossing but for the kick, and twenty seeds at ss and at ff flip no bit.
 
-Time of one run on one thread, as the CI run of commit 3852bd0 took it with eight runs at a time on eight cores, and for the model, flip, flow and seq benches as `signoff sim` took them here with two to six runs at a time. The read's line is from the CI run of commit 213fb6d (wall time from its deck to its log), whose whole CI took 1,915 s:
+Time of one run on one thread, as the CI run of commit 3852bd0 took it with eight runs at a time on eight cores, and for the model, flip, flow and seq benches as `signoff sim` took them here with two to six runs at a time. The read's and the flow's lines are from the CI run of commit 33772b7 (wall time from the deck to its log), whose whole CI took 2,001 s:
 
 | Bench | Time per run | Budget |
 |---|---|---|
-| read | 7.9 to 9.3 min, and 627 and 633 s at fs | 10 min |
+| read | 10.8 to 12.0 min | 10 min |
 | stability | 7 to 8 min (two passes) | 4 min |
 | offset | 2 min (three searches) | 2 min |
 | core (extracted core, pt_core) | 1.1 to 1.4 min | |
@@ -155,10 +155,10 @@ Time of one run on one thread, as the CI run of commit 3852bd0 took it with eigh
 | model, tt | 1 to 1.5 min (one corner's block runs) | 3 min |
 | model, other corners | 3 to 4 min (block runs at the corner and at tt) | 3 min |
 | flip | 2.2 min (sweep 1.5 min) | 2 min |
-| flow | 1.3 min | |
+| flow | 3.2 min | |
 | seq | 3 s | |
 
-The read meets its 10-minute budget at four corners and misses it at fs. The same read took 17 to 18 minutes on the core before. The compact core drops the 64 devices of the local clocks for the ten of the driver (pt_clock), and its extraction holds 1,350 devices and 3,841 capacitors. One run at tt on the schematic core (seed 1, Gear, commit b4c62a4, signoff's deck run under ngspice with `rusage all`, six to seven other runs on the eight cores) took 967 s of CPU. Loading took about 37 s, the 168 ns wake-up 73 s (757 time points, 10 rejected, 2,553 iterations) and the sixteen words about 860 s (6,868 points, 941 rejected, 36,743 iterations). Device evaluation took 77 % of the analysis, factoring 11 % and solving 3 %, and writing the vectors took no measurable time. Every rejected point was rejected for its truncation error, and 25 Newton iterations a point in place of 10 changed nothing. Since commit 37dc4b5 the step ceiling is 1 ns, which takes the wake-up from 745 to 263 accepted points and the run from 39,296 to 38,689 iterations with the same decisions (1,011 and 984 s for samples 1 and 2 on a loaded machine). Device bypass saved about a tenth of the time but moved the energy by 2 % and splits at SAE by up to 5 mV, so it is not used. The core as first drawn, extracted with about 4,300 capacitors, took 1,140 s in the same conditions. Cutting further needs fewer devices in the sequencer or fewer cycles a word.
+The read misses its 10-minute budget at every corner. It took 7.9 to 10.6 minutes with the sequencer in the kit's plain SPICE cells and without its clock tree's and wiring's nodes (CI run of commit 213fb6d), and 17 to 18 minutes on the core before. The compact core drops the 64 devices of the local clocks for the ten of the driver (pt_clock), and its extraction holds 1,350 devices and 3,841 capacitors. One run at tt on the schematic core (seed 1, Gear, commit b4c62a4, signoff's deck run under ngspice with `rusage all`, six to seven other runs on the eight cores) took 967 s of CPU. Loading took about 37 s, the 168 ns wake-up 73 s (757 time points, 10 rejected, 2,553 iterations) and the sixteen words about 860 s (6,868 points, 941 rejected, 36,743 iterations). Device evaluation took 77 % of the analysis, factoring 11 % and solving 3 %, and writing the vectors took no measurable time. Every rejected point was rejected for its truncation error, and 25 Newton iterations a point in place of 10 changed nothing. Since commit 37dc4b5 the step ceiling is 1 ns, which takes the wake-up from 745 to 263 accepted points and the run from 39,296 to 38,689 iterations with the same decisions (1,011 and 984 s for samples 1 and 2 on a loaded machine). Device bypass saved about a tenth of the time but moved the energy by 2 % and splits at SAE by up to 5 mV, so it is not used. The core as first drawn, extracted with about 4,300 capacitors, took 1,140 s in the same conditions. Cutting further needs fewer devices in the sequencer or fewer cycles a word.
 
 ## Running it
 
@@ -205,7 +205,7 @@ The sequencer through the stock OpenROAD flow, outside signoff (into build/flow)
 
 The second reads build/signoff/pipit_tag/spec (SPEC_RUN picks another run) and writes doc/datasheet_*.png, which are committed with their generator, scripts/datasheet_plots.py.
 
-CI (`.ci/run`) makes that environment with the system's python3 (installing Debian's python3-venv where it is missing) and puts its bin first on PATH, so that signoff's post-processing and the model run in it too. It installs make, patch and GNU time from Debian where they are missing, and stops when ngspice, Yosys, Magic, Icarus, OpenROAD, OpenSTA, signoff or the stock flow at $FLOW_HOME is missing, since the builds it needs (Yosys with read_slang, OpenROAD and its flow) are not Debian's. It then builds the sequencer netlist and the core's layout from source, runs `make test`, runs `signoff run` on every configuration in signoff/, draws the datasheet's curves from that run into build/datasheet, and prints the pending list. It passes with an empty HOME. Its last run (commit 213fb6d) was made on a clean clone with an empty HOME and the system's python3 (3.13, externally managed) and Icarus 12 first on PATH. It exited 0 in 1,915 s (32 minutes) on 8 cores, against an aim of 30 minutes. pipit_tag ended SIGNOFF OPEN with every failure on the pending list, and pt_core SIGNOFF PASS. It signs off eight runs at a time, since a read holds 2.4 GB.
+CI (`.ci/run`) makes that environment with the system's python3 (installing Debian's python3-venv where it is missing) and puts its bin first on PATH, so that signoff's post-processing and the model run in it too. It installs make, patch and GNU time from Debian where they are missing, and stops when ngspice, Yosys, Magic, Icarus, OpenROAD, OpenSTA, signoff or the stock flow at $FLOW_HOME is missing, since the builds it needs (Yosys with read_slang, OpenROAD and its flow) are not Debian's. It then builds the sequencer netlist (synthesis, and the stock flow to global routing) and the core's layout from source, runs `make test`, runs `signoff run` on every configuration in signoff/, draws the datasheet's curves from that run into build/datasheet, and prints the pending list. It passes with an empty HOME. Its last run (commit 33772b7) was made on a clean clone with an empty HOME and the system's python3 (3.13, externally managed) and Icarus 12 first on PATH. It exited 0 in 2,001 s (33 minutes) on 8 cores, against an aim of 30 minutes. pipit_tag ended SIGNOFF OPEN with every failure on the pending list, and pt_core SIGNOFF PASS. It signs off eight runs at a time, since a read holds 2.4 GB.
 
 ## Sign-off
 
@@ -217,12 +217,12 @@ Rows that are not met, and parts that are not built yet, stand in signoff/pendin
 
 | Key | Reason |
 |---|---|
-| pipit_tag:spec:energy | 1.171 and 1.166 pJ a bit at tt against 1 pJ (read, signoff sim at tt on the working tree after commit e131c1c, two samples), with pt_seq simulated as the stock flow's block after global routing, its kit cells extracted from their layouts and its nets carrying the global routes' wiring. The sequencer alone takes 0.443 pJ, its five control flip-flops about 0.16 of it on every edge. Four recorded attempts; the clock tree on capture_clock alone took the read from 1.82 pJ; design failures log, sections on the read energy |
+| pipit_tag:spec:energy | 1.171 and 1.166 pJ a bit at tt against 1 pJ (read, CI run of commit 33772b7, two samples), with pt_seq simulated as the stock flow's block after global routing, its kit cells extracted from their layouts and its nets carrying the global routes' wiring. The sequencer alone takes 0.443 pJ (energy_seq, signoff sim at tt), its five control flip-flops 0.163 of it on every edge. Four recorded attempts; the clock tree on capture_clock alone took the read from 1.82 pJ; design failures log, sections on the read energy |
 | pipit_tag:spec:id_fail | the model puts a 64-bit ID's failure at up to 6.2e-6 (fs, sample 1) against 1e-6, over it at ss (2.3e-6 and 1.0e-6) and fs (6.2e-6 and 5.1e-6), met at tt, ff and sf (CI run of commit 213fb6d, two samples). Pairs 3 to 5 sigma weak still have a gain under one at SAE, so the column's offset and its drift between typical and the corner reach the two steps of guard band. The compact column's front end took sf under the limit and ss and fs down by a factor of 4 and 18 from the core before; design failures log, section on the ID failure of weak pairs |
 | pipit_tag:spec:column_kick | 5.65 to 9.89 mV over the corners, worst at ff for the strong pairs (column bench, schematic with the extracted core's wiring, CI run of commit 213fb6d) against 5 mV. Three attempts on the core before left it over (a tail biased from the replicas, an input pair of half the width, and dummies that cancel the input pair's drain coupling, 6.1 mV at best), and the compact column's lighter bitlines turn the same charge into a larger voltage. The kick changes sign with the pair's shift and with temperature, so a fixed cancellation only moves it; design failures log, section on the bitline kick |
 | pipit_tag:spec:sa_offset_weak | 0.086 to 0.226 against 0.2, missed only in sample 2 at ss (0.226) and fs (0.210) (offset bench with each column's wiring summed from the extracted core, CI run of commit 213fb6d, two samples at every corner). In that sample one column's driven pair lies 2.9 sigma of a pair's mean above the others, so with the 80 mV shift its gain at SAE is about 0.2 and its amplifier offset of about 16 mV becomes some 85 mV at its gates. The compact column's front end raised the gain of a pair 80 mV weak at ss from 1.5 to 2.7; design failures log, sections on the column offset of weak pairs |
 | slow_clock_read | the sixteen-word read at a 10 MHz clock at ss (make slow-read) was stopped unfinished after 134 minutes of CPU on its first sample. Two words run by hand on the extracted core decided every strong pair within 2.3 ns of SAE, but they hold 32 of the 256 cells; "pipit-tag read at a 10 MHz clock" |
-| read_cpu | one read took 7.9 to 10.6 minutes in the CI run of commit 213fb6d (extracted core, eight runs at a time on eight cores, wall time from deck to log), over the 10 minutes at fs (627 and 633 s). The core before took 17 to 18 minutes. Device evaluation takes about three quarters of a read, and a 1 ns step ceiling (kept), itl4=25 and device bypass did not cut it enough; README, section on results |
+| read_cpu | one read took 10.8 to 12.0 minutes in the CI run of commit 33772b7 (extracted core, placed sequencer with its kit cells extracted, eight runs at a time on eight cores, wall time from deck to log), over the 10 minutes at every corner. It took 7.9 to 10.6 minutes with the sequencer in the kit's plain cells and 17 to 18 minutes on the core before. Device evaluation takes about three quarters of a read, and a 1 ns step ceiling (kept), itl4=25 and device bypass did not cut it enough; README, section on results |
 
 ## Other tools and packages
 

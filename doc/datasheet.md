@@ -50,11 +50,11 @@ A read takes eight cycles on rising edges. REQ, A and STEP are sampled at E0, an
 | E7 | SAE low, row off, DONE high, mask latches open on Q xnor SA |
 | E8 | The next E0 |
 
-Take Q and M at the clock edge after DONE is seen high, which is E9, or the next read's E1 when REQ stays high. Q then holds until the next read's E4 and M until its E7. In the transistor read, Q and M settle within 20.53 ns of the address change at every corner, and at ss a mask output can still move just after E8, so take Q and M at E9. A trial of the stock flow's timing of the routed sequencer with M taken at E8 missed by about 1.4 ns at ss, with the slow Liberty and a 5 % derate, which is why we ask for the edge after. While DONE stays high the mask latches stay open, but the columns hold their decisions, so M does not move.
+Take Q and M at the clock edge after DONE is seen high, which is E9, or the next read's E1 when REQ stays high. Q then holds until the next read's E4 and M until its E7. In the transistor read, Q and M settle within 22.53 ns of the address change at every corner, and at ss a mask output can still move just after E8, so take Q and M at E9. A trial of the stock flow's timing of the routed sequencer with M taken at E8 missed by about 1.4 ns at ss, with the slow Liberty and a 5 % derate, which is why we ask for the edge after. While DONE stays high the mask latches stay open, but the columns hold their decisions, so M does not move.
 
 ![One read at tt](datasheet_read.png)
 
-*One read of word 1 at tt (CI run of commit 213fb6d, read bench, sample 1, extracted core). Column 5 reads 0 in both reads, so its bit is stable, and its SA output changes only at E3, from the last word's decision. Both bitlines dip together as the StrongARM fires, and the precharge restores them in each read.*
+*One read of word 1 at tt (CI run of commit 33772b7, read bench, sample 1, extracted core). Column 5 reads 0 in both reads, so its bit is stable, and its SA output changes only at E3, from the last word's decision. Both bitlines dip together as the StrongARM fires, and the precharge restores them in each read.*
 
 ## Operating conditions
 
@@ -83,11 +83,11 @@ Enrolling at step 3 and reading at step 1 leaves two steps (four string units, a
     word  0  Q 1110101111111011  M 1001111001101110
     word  1  Q 0011111111011101  M 1111111010101011
 
-In word 0, bit 15 (printed first) has M = 1 and Q = 1, a stable one, and bit 14 has M = 0, a masked bit. At step 2 that die has 181 of its 256 bits stable. These are the words of the CI run of commit 213fb6d, tt sample 1, which `make demo` reads (it was not run on this commit).
+In word 0, bit 15 (printed first) has M = 1 and Q = 1, a stable one, and bit 14 has M = 0, a masked bit. At step 2 that die has 181 of its 256 bits stable. These are the words of the CI run of commit 33772b7, tt sample 1, which `make demo` reads (it was not run on this commit).
 
 ## Results
 
-Every figure below is from the CI run of commit 213fb6d on a clean clone, with two mismatch samples where the row has them. "Extracted" is the macro with pt_core from its layout (Magic, wiring capacitance only), the decoder, bias and power switch from their schematics, and the sequencer as the stock flow places it, with its kit cells extracted from their layouts and the global routes' wiring. "Schematic" is a column bench on the column's schematic with the extracted core's wiring.
+Every figure below is from the CI run of commit 33772b7 on a clean clone, with two mismatch samples where the row has them. "Extracted" is the macro with pt_core from its layout (Magic, wiring capacitance only), the decoder, bias and power switch from their schematics, and the sequencer as the stock flow places it, with its kit cells extracted from their layouts and the global routes' wiring. "Schematic" is a column bench on the column's schematic with the extracted core's wiring.
 
 | Row | Specification's limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -95,15 +95,15 @@ Every figure below is from the CI run of commit 213fb6d on a clean clone, with t
 | Stable bits at tt that change at a corner, enrolled at step 3 at tt, read at step 1 (stable_flips) | 0 | 0 | every corner and sample | extracted | met |
 | Stable share at step 2, tt (stable_fraction) | at least 0.5 | 0.668 | tt, sample 2 | extracted | met |
 | Column offset over cell sigma (sa_offset) | at most 0.2 | 0.058 | fs, sample 2 | schematic | met |
-| Access, address to Q and M (access) | at most 25 ns | 20.53 ns | ss, sample 2 | extracted | met |
-| Read energy, both reads, tt (energy) | at most 1 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted | missed |
-| Power-down current, ff, 85 C (leakage) | at most 100 nA | 11.8 nA | ff | extracted | met |
+| Access, address to Q and M (access) | at most 25 ns | 22.53 ns | ss, sample 2 | extracted | met |
+| Read energy, both reads, tt (energy) | at most 1 pJ | 1.171 pJ | tt, sample 1 | extracted | missed |
+| Power-down current, ff, 85 C (leakage) | at most 100 nA | 10.2 nA | ff | extracted | met |
 | ID failure (id_fail) | at most 1e-6 | 6.2e-6 | fs, sample 1 | model | missed |
 | Model against transistors, flip point (flip_agreement) | at most 15 % | 9.2 % | tt, step 1 | model and schematic | met |
 | Sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0, 0 | Icarus | netlist and RTL | met |
-| Stock flow, violations and slack (flow_violations, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns | 0, 0.125 ns, 0.052 ns | slow and fast Liberty, 5 % derate | routed pt_seq | met |
-| Access, stretch | at most 10 ns | 20.53 ns | ss, sample 2 | extracted | not met, gates nothing |
-| Energy, stretch | at most 0.4 pJ | 1.171 pJ | tt, sample 1, signoff sim after commit e131c1c | extracted | not met, gates nothing |
+| Stock flow, violations and slack (flow_violations, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns | 0, 0 ns, 0.122 ns | slow and fast Liberty, 5 % derate | routed pt_seq | met |
+| Access, stretch | at most 10 ns | 22.53 ns | ss, sample 2 | extracted | not met, gates nothing |
+| Energy, stretch | at most 0.4 pJ | 1.171 pJ | tt, sample 1 | extracted | not met, gates nothing |
 
 The project's own rows on the column, in the same run: a 3.5 and 2.5 sigma strong pair reads right at every corner in 1.08 ns at most (ss), a pair 80 mV weak keeps a gain of 2.72 at sf against 1.4, and 10 mV at the gates decides right from 160 mV strong to 160 mV weak at every corner. The column offset over the cell sigma with the driven pair 80 mV weak is 0.226 at ss against 0.2, and 0.051 with it 80 mV strong. The bitline kick at the decision is 9.9 mV at ff against 5 mV. The core's sense clock fires within 87 ps from 10 to 90 % at the farthest column (ss) and within 8 ps across the columns. The drawn core signs off on its own (DRC, LVS, and four words read on its extracted netlist at every corner).
 
@@ -167,9 +167,9 @@ The model holds these simplifications:
 
 ## Area and energy
 
-Only the core and the sequencer are drawn. The core takes 19,780 um², 240.1 by 82.2 um, or 77 um² a bit (pt_core.area_um2, extracted layout, CI run of commit 213fb6d). The sequencer takes 1,343 um² of cells on a 3,296 um² block after the stock flow (flow bench, same run). The decoder, the bias string and the power switch are not drawn yet, so the macro's whole area is not known. The largest of them is the string's decoupling, four MIM capacitors of 25 by 25 um.
+Only the core and the sequencer are drawn. The core takes 19,780 um², 240.1 by 82.2 um, or 77 um² a bit (pt_core.area_um2, extracted layout, CI run of commit 33772b7). The sequencer takes 1,210 um² of cells on a 3,304 um² block after the stock flow (flow bench, same run). The decoder, the bias string and the power switch are not drawn yet, so the macro's whole area is not known. The largest of them is the string's decoupling, four MIM capacitors of 25 by 25 um.
 
-A read of both polarities costs 1.171 and 1.166 pJ a bit at tt, over the specification's 1 pJ (`signoff sim` of the read at tt on the working tree after commit e131c1c, two samples, with the sequencer as the stock flow places it). The block benches, each block on a supply of its own and driven and loaded as in the read, split it as follows (signoff sim at tt, nominal devices, pt_core from its layout; "Read energy by block" gives the runs).
+A read of both polarities costs 1.171 and 1.166 pJ a bit at tt, over the specification's 1 pJ (energy row, CI run of commit 33772b7, with the sequencer as the stock flow places it). The block benches, each block on a supply of its own and driven and loaded as in the read, split it as follows (signoff sim at tt, nominal devices, pt_core from its layout; "Read energy by block" gives the runs).
 
 | Block | pJ a bit |
 |---|---|
@@ -179,11 +179,11 @@ A read of both polarities costs 1.171 and 1.166 pJ a bit at tt, over the specifi
 | pt_bias logic | 0.021 |
 | IREF pin | 0.090 |
 
-Every net of a column switches in both reads, so the columns take the largest part. One column with the extracted wiring, split by supply, puts 0.39 pJ of its 0.71 pJ into the StrongARM, its latch and buffer, 0.14 into the sense clock, 0.12 into the loads and cells and 0.06 into PREB, when its decision changes in both reads. The sequencer takes most of the rest, because its five control flip-flops are clocked on every edge of a read.
+Every net of a column switches in both reads, so the columns take the largest part. One column with the extracted wiring, split by supply, puts 0.39 pJ of its 0.71 pJ into the StrongARM, its latch and buffer, 0.14 into the sense clock, 0.12 into the loads and cells and 0.06 into PREB, when its decision changes in both reads. The sequencer takes most of the rest, because its five control flip-flops are clocked on every edge of a read. The read's energy is higher at ff (1.53 pJ) and fs (1.41 pJ) and lower at sf (0.95 pJ) and ss (0.90 pJ), as the curve below shows.
 
 ![Read energy and access at each corner](datasheet_corners.png)
 
-*Read access and read energy at each corner and sample (read bench on the extracted core, CI run of commit 213fb6d). The energy row applies at tt only.*
+*Read access and read energy at each corner and sample (read bench on the extracted core with the placed sequencer, CI run of commit 33772b7). The energy row applies at tt only.*
 
 ![Drawn pt_core](pt_core_layout.png)
 

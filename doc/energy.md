@@ -37,9 +37,9 @@ The block benches put one block of the macro on a supply source of its own, driv
 | Sum of the other blocks | | 0.37 | 0.574 |
 | Read, energy_pj_per_bit | read | 1.43 and 1.45 | 1.171 and 1.166 |
 
-The first drawn core's figures are the design review's runs of the same benches (architecture, "Read energy on the drawn core"), with pt_seq simulated as its synthesised netlist in the kit's plain SPICE cells, and its read is the CI run of commit 985a07a. Today's read and energy_seq come from `signoff sim signoff/pipit_tag.toml read energy_seq --corner tt` on the working tree after commit e131c1c (samples 1 and 2 for the read), and energy_rows from the same command at commit b39c6b9, since the decoder and the bias have not changed. energy_columns did not finish on the compact core. It was stopped by signoff after 40 minutes and, run again with 90, stopped by hand after 52 minutes of CPU, so the columns' figure is the read's less the other blocks. It is less than the split bench's 0.709 pJ a column, because a real word changes about 13 of its 32 decisions where the split bench changes all of them.
+The first drawn core's figures are the design review's runs of the same benches (architecture, "Read energy on the drawn core"), with pt_seq simulated as its synthesised netlist in the kit's plain SPICE cells, and its read is the CI run of commit 985a07a. Today's read is the CI run of commit 33772b7 (samples 1 and 2), energy_seq comes from `signoff sim signoff/pipit_tag.toml energy_seq --corner tt` on the working tree after commit e131c1c, with the same sequencer, and energy_rows from the same command at commit b39c6b9, since the decoder and the bias have not changed. energy_columns did not finish on the compact core. It was stopped by signoff after 40 minutes and, run again with 90, stopped by hand after 52 minutes of CPU, so the columns' figure is the read's less the other blocks. It is less than the split bench's 0.709 pJ a column, because a real word changes about 13 of its 32 decisions where the split bench changes all of them.
 
-The energy row is missed by 0.17 pJ a bit, and the sequencer is the block over its plan (0.16 pJ, architecture, "Read energy on the drawn core"). The section below gives its parts.
+The read is 1.53 and 1.52 pJ a bit at ff, 1.41 at fs, 0.95 and 0.94 at sf, and 0.90 and 0.89 at ss (same CI run), and the row applies at tt only. The energy row is missed by 0.17 pJ a bit, and the sequencer is the block over its plan (0.16 pJ, architecture, "Read energy on the drawn core"). The section below gives its parts.
 
 ## The block benches
 
